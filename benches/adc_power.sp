@@ -1,0 +1,40 @@
+* adc_power: supply power over one normal-mode conversion at 0.6 V, controller in d_cosim
+
+.include $ROOT/spice/ramp_adc.spice
+.include $ROOT/benches/adc_harness.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+vvref vref_src 0 1.2
+vvin vin_src 0 0.6
+
+* 20 MHz clock with 1 ns edges, reset, normal mode and one start
+vclk clk 0 pulse(0 {vdig} 0 1n 1n 24n 50n)
+vrst_n rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
+vtest_mode test_mode 0 0
+vstart start 0 pwl(0 0 10.01u 0 10.011u {vdig} 10.21u {vdig} 10.211u 0)
+
+xharness vdda vddd vin_src vref_src clk rst_n start test_mode
++ busy done count_a count_b code_out clip_low clip_high adc_harness
+
+.control
+set num_threads=1
+save vdda vddd busy done code_out vdda#branch vddd#branch
+tran 10n 80u
+
+meas tran t_busy when v(busy)=0.5 rise=1 from=10u to=11u
+meas tran t_done when v(done)=0.5 rise=1 from=11u to=80u
+meas tran i_vdda avg i(vdda) from=$&t_busy to=$&t_done
+meas tran i_vddd avg i(vddd) from=$&t_busy to=$&t_done
+let read_time = t_done + 150n
+meas tran code find v(code_out) at=$&read_time
+
+let vdda_power = -i_vdda * v(vdda)[0] * 1e3
+let vddd_power = -i_vddd * v(vddd)[0] * 1e3
+let power = vdda_power + vddd_power
+echo "vdda_mw = $&vdda_power"
+echo "vddd_mw = $&vddd_power"
+echo "power_mw = $&power"
+.endc
+
+.end

@@ -1,0 +1,64 @@
+* bias_startup_zero: bias currents from a forced zero-current state at full supply
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+
+* VREF and VIN through 1 kOhm
+vvref vref_src 0 1.2
+xrvref vref_src vref 0 rppd w=1u l=3.6u b=0 m=1
+vvin vin_src 0 0.6
+xrvin vin_src vin 0 rppd w=1u l=3.6u b=0 m=1
+
+* controls at VDDA level: ramp in reset, units on the dump, normal mode
+vrun run 0 0
+vrun_b run_b 0 {vdd}
+vtst tst 0 0
+vtst_b tst_b 0 {vdd}
+vrst rst 0 {vdd}
+vped ped 0 0
+vped_b ped_b 0 {vdd}
+
+* bias outputs reach their loads through ammeters
+xbias vdda 0 ib_cmp ib_opa ib_cas bias_gen
+vm_cmp ib_cmp_load ib_cmp 0
+vm_opa ib_opa_load ib_opa 0
+vm_cas ib_cas_load ib_cas 0
+xopamp vref x gate ib_opa_load vdda 0 vi_opamp
+xsource gate x ramp vped ib_cas_load run run_b tst tst_b vdda 0 ramp_source
+xcap ramp vped rst ped ped_b 0 ramp_cap
+xcmp ramp vin comp ib_cmp_load vdda 0 vddd 0 comparator
+xsync comp_buf comp vddd 0 sg13g2_buf_1
+
+* Start the core in its zero-current state at full supply, every other node at zero.
+* The start-up node is set high, as it would sit in a stuck core.
+.ic v(xbias.vbn)=0 v(xbias.vbp)={vdd} v(xbias.st)={vdd}
+
+.control
+set num_threads=1
+save vdda vm_cmp#branch vm_opa#branch vm_cas#branch
+tran 10n 30u uic
+
+let t_supply = 0
+
+* last exit from the 1% band of each output's final current
+let last = length(time) - 1
+let dev_cmp = abs(i(vm_cmp) / i(vm_cmp)[last] - 1)
+let dev_opa = abs(i(vm_opa) / i(vm_opa)[last] - 1)
+let dev_cas = abs(i(vm_cas) / i(vm_cas)[last] - 1)
+meas tran t_cmp when dev_cmp=0.01 cross=last
+meas tran t_opa when dev_opa=0.01 cross=last
+meas tran t_cas when dev_cas=0.01 cross=last
+
+let settle = (max(max(t_cmp, t_opa), t_cas) - t_supply) * 1e6
+
+* a dead bias has no band to settle in, and a start away from zero proves nothing
+let final_min = min(min(i(vm_cmp)[last], i(vm_opa)[last]), i(vm_cas)[last])
+let start_max = max(max(dev_cmp[0], dev_opa[0]), dev_cas[0])
+if final_min > 1e-6 & start_max > 0.99
+  echo "settle_us = $&settle"
+else
+  echo "bias currents did not start from zero"
+end
+.endc
+
+.end

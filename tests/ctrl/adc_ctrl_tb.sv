@@ -1,0 +1,227 @@
+// Self-checking testbench of adc_ctrl around a behavioural ramp and comparator
+
+`timescale 1ns / 1ps
+
+module adc_ctrl_tb;
+
+    localparam real PERIOD = 50.0;
+    localparam int ZERO_NORMAL = 20;
+    localparam int ZERO_TEST = 5;
+    localparam int SEED = 12345;
+
+    logic        clk = 1'b0;
+    logic        rst_n;
+    logic        start = 1'b0;
+    logic        test_mode = 1'b0;
+    logic        comp;
+    logic        swap, ramp_rst, ped_en, ramp_en, test_en, busy, done;
+    logic [10:0] count_a, count_b, code;
+    logic        clip_low, clip_high;
+
+    int failures = 0;
+    int reset_unknowns = 0;
+    int seed = SEED;
+
+    adc_ctrl #(.ZERO_NORMAL(ZERO_NORMAL), .ZERO_TEST(ZERO_TEST)) dut (.*);
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    // Behavioural ramp and comparator
+    // trip_a and trip_b are the times in clocks from ramp release to the comparator
+    // edge in each half. A negative value means the comparator is already tripped
+    // when the pedestal is removed, as for an input below the ramp start.
+    real trip_a, trip_b;
+    logic ramp_above = 1'b0;
+
+    assign comp = ramp_above ^ swap;
+
+    always @(negedge ped_en) begin
+        if ((swap ? trip_b : trip_a) < 0.0) ramp_above = 1'b1;
+    end
+
+    always @(posedge ramp_en) begin : ramp_run
+        real trip;
+        trip = swap ? trip_b : trip_a;
+        if (trip >= 0.0) begin
+            #(trip * PERIOD);
+            ramp_above = 1'b1;
+        end
+    end
+
+    always @(posedge ramp_rst) begin
+        disable ramp_run;
+        ramp_above = 1'b0;
+    end
+
+    // Sequence timing
+    realtime half_start, ped_rise, ped_fall, reset_fall, release_time;
+    int half_index = 0;
+
+    always @(posedge busy) half_start = $realtime;
+    always @(posedge swap) half_start = $realtime;
+    always @(posedge ped_en) ped_rise = $realtime;
+    always @(negedge ped_en) ped_fall = $realtime;
+    always @(negedge ramp_rst) reset_fall = $realtime;
+
+    always @(posedge ramp_en) begin
+        release_time = $realtime;
+        check_close("ped_en rise", ped_rise - half_start, 16 * PERIOD);
+        check_close("ramp_rst fall", reset_fall - half_start, 32 * PERIOD);
+        check_close("ped_en fall", ped_fall - half_start, 33 * PERIOD);
+        check_close("ramp_en rise", release_time - half_start, (swap ? 41.5 : 41.0) * PERIOD);
+    end
+
+    always @(posedge done) begin
+        @(negedge clk);
+        @(negedge clk);
+        if (done) fail("done is longer than one clock");
+    end
+
+    // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction XOR is used.
+    task automatic check_known;
+        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high}) === 1'bx)
+            reset_unknowns++;
+    endtask
+
+    task automatic fail(input string message);
+        failures++;
+        $display("FAIL at %0t ns: %s", $realtime, message);
+    endtask
+
+    task automatic check_close(input string name, input realtime measured, input realtime expected);
+        if (measured < expected - 1.0 || measured > expected + 1.0)
+            fail($sformatf("%s after %0.1f ns, expected %0.1f ns", name, measured, expected));
+    endtask
+
+    // Expected results of one conversion
+    // The first half counts floor(trip) + 2 and the second, released half a clock
+    // later, floor(trip + 1/2) + 2. Two of each are synchroniser latency.
+    task automatic half_count(input real trip, input logic second, input int window,
+                              output int count, output logic low, output logic high);
+        low = 1'b0;
+        high = 1'b0;
+        if (trip < 0.0) begin
+            count = 0;
+            low = 1'b1;
+        end else begin
+            if (second) count = $rtoi($ceil(trip - 0.5)) + 2;
+            else count = $rtoi($ceil(trip)) + 1;
+            if (count < 2) count = 2;
+            if (count > window) begin
+                count = window;
+                high = 1'b1;
+            end
+        end
+    endtask
+
+    task automatic convert(input real first, input real second, input logic mode);
+        int expect_a, expect_b, expect_code, window, zero, cycles;
+        logic low_a, high_a, low_b, high_b;
+
+        trip_a = first;
+        trip_b = second;
+        test_mode = mode;
+        window = mode ? 192 : 1536;
+        zero = mode ? ZERO_TEST : ZERO_NORMAL;
+        half_count(first, 1'b0, window, expect_a, low_a, high_a);
+        half_count(second, 1'b1, window, expect_b, low_b, high_b);
+        expect_code = (expect_a + expect_b + 1) / 2 - zero;
+        if (expect_code < 0) expect_code = 0;
+
+        @(negedge clk);
+        @(negedge clk);
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        if (!busy) fail("busy not set after start");
+
+        cycles = 0;
+        while (!done && cycles < 4000) begin
+            @(negedge clk);
+            cycles++;
+            // A second start while busy must change nothing
+            if (cycles == 20) start = 1'b1;
+            if (cycles == 21) start = 1'b0;
+        end
+        start = 1'b0;
+
+        if (!done) begin
+            fail($sformatf("no done for trips %0.3f %0.3f", first, second));
+            return;
+        end
+        if (busy) fail("busy still set with done");
+        if (count_a != expect_a || count_b != expect_b || code != expect_code
+            || clip_low != (low_a | low_b) || clip_high != (high_a | high_b))
+            fail($sformatf("mode %0d trips %0.3f %0.3f: counts %0d %0d code %0d clips %b%b, expected %0d %0d code %0d clips %b%b",
+                           mode, first, second, count_a, count_b, code, clip_low, clip_high,
+                           expect_a, expect_b, expect_code, low_a | low_b, high_a | high_b));
+
+        // Results stay put while idle
+        repeat (20) @(negedge clk);
+        if (busy) fail("a start while busy began another conversion");
+        if (count_a != expect_a || count_b != expect_b || code != expect_code)
+            fail("results changed while idle");
+    endtask
+
+    function automatic real uniform(input real low, input real high);
+        return low + (high - low) * ($unsigned($random(seed)) % 1000000) / 1000000.0;
+    endfunction
+
+    // Stimulus
+    initial begin : stimulus
+        real input_clocks, offset;
+
+        rst_n = 1'b0;
+        #1;
+        check_known();
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        check_known();
+
+        // Mid-scale with an offset in either order
+        convert(530.3, 520.7, 1'b0);
+        convert(520.7, 530.3, 1'b0);
+        convert(55.2, 55.2, 1'b1);
+
+        // Half-clock interleave: trips just either side of the half point
+        convert(10.45, 10.45, 1'b0);
+        convert(10.55, 10.55, 1'b0);
+
+        // Clipping at both ends
+        convert(-1.0, 3.2, 1'b0);
+        convert(3.2, -1.0, 1'b1);
+        convert(1600.0, 1530.4, 1'b0);
+        convert(190.4, 250.0, 1'b1);
+
+        // Random inputs and offsets in both modes
+        repeat (60) begin
+            input_clocks = uniform(0.1, 1200.0);
+            offset = uniform(-8.0, 8.0);
+            convert(input_clocks + offset, input_clocks - offset, 1'b0);
+        end
+        repeat (60) begin
+            input_clocks = uniform(0.1, 150.0);
+            offset = uniform(-1.0, 1.0);
+            convert(input_clocks + offset, input_clocks - offset, 1'b1);
+        end
+
+        // Reset in the middle of a conversion
+        trip_a = 300.2;
+        trip_b = 300.2;
+        test_mode = 1'b0;
+        @(negedge clk) start = 1'b1;
+        @(negedge clk) start = 1'b0;
+        repeat (200) @(negedge clk);
+        rst_n = 1'b0;
+        #1;
+        check_known();
+        if (busy || ramp_en || !ramp_rst || swap) fail("reset left the sequence running");
+        @(negedge clk) rst_n = 1'b1;
+        convert(12.3, 12.3, 1'b0);
+
+        $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
+        $finish;
+    end
+
+endmodule
