@@ -9,9 +9,15 @@ CELLS := bias_gen vi_opamp ramp_source ramp_cap swap_network level_shifter compa
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlist cosim test clean
+.PHONY: all build netlist cosim convert test clean
 
-all: netlist cosim
+all: build convert
+
+build: netlist cosim
+
+# One test-mode conversion of 0.5 V on transistors at the typical corner
+convert: build
+	signoff sim signoff/ramp_adc.toml convert --corner tt
 
 netlist: $(NETLISTS)
 
@@ -36,7 +42,7 @@ clean:
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: all
+test: build
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

@@ -21,7 +21,7 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - Near 0 V one half always clipped. RAMP was reset to VSSA, so with a few millivolts of raw offset one half read tripped at release and the code followed (VIN + Vos)/2, giving DNL of +1 LSB and INL up to 2.5 LSB at the low end.
      - serious
      - RAMP starts about 20 mV below ground. During reset the capacitor's bottom plate is taken to VPED and it returns to VSSA before the ramp is released. The controller subtracts a zero constant for each mode and saturates the code at zero.
-     - ``adc_test`` converts 0 V and prints both half counts and the clip flags (own row ``zero_input_clip``). ``model_inl`` and ``model_dnl`` with the 3-sigma offset are not built yet.
+     - ``adc_test`` converts 0 V and prints both half counts and the clip flags (own row ``zero_input_clip``), and ``ramp_reset`` prints the start level (about -20 mV). ``model_inl`` and ``model_dnl`` with the 3-sigma offset are not built yet.
    * - R3
      - The level shifter's hardest case is slow silicon at -20 C with VDDA 3.6 V and VDDD 1.08 V, where the latch PMOS is strongest against the weakest pull-down. No locked corner has that crossing, and a dead shifter stops the whole converter.
      - serious
@@ -61,7 +61,7 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - With RAMP held at 0 V in reset, a comparator whose trip point lies above 0 V reads tripped during reset. It needs tens of nanoseconds to recover after release, and the synchroniser two clocks more, so the half ended at count zero with clip_low set.
      - serious
      - The ramp current has its own steering control (RAMP_EN). The reset switch opens and the bottom plate drops to VSSA eight clocks before the current is steered onto RAMP, and counting and trip detection start at that steering edge, in both modes.
-     - ``adc_test`` 0 V conversion (own row ``zero_input_clip``). A run with a comparator offset above the input is not built yet.
+     - ``adc_test`` 0 V conversion (own row ``zero_input_clip``). The comparator's systematic offset of about -2 mV (``swap_offset`` raw_mv at every corner) puts the first half's trip point below 0 V, so this conversion is the failing case itself.
    * - R11
      - The VPED divider had to carry the capacitor's discharge current, pulling the bottom plate to about -0.6 V (forward-biasing switch junctions), or with a weak divider leaving an input-dependent residue after reset.
      - serious

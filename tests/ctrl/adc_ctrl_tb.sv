@@ -26,10 +26,10 @@ module adc_ctrl_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    // Behavioural ramp and comparator
-    // trip_a and trip_b are the times in clocks from ramp release to the comparator
-    // edge in each half. A negative value means the comparator is already tripped
-    // when the pedestal is removed, as for an input below the ramp start.
+    // Behavioural ramp and comparator. trip_a and trip_b are the times in clocks
+    // from ramp release to the comparator edge in each half. A negative value
+    // means the comparator is already tripped when the pedestal is removed, as for
+    // an input below the ramp start.
     real trip_a, trip_b;
     logic ramp_above = 1'b0;
 
@@ -55,7 +55,6 @@ module adc_ctrl_tb;
 
     // Sequence timing
     realtime half_start, ped_rise, ped_fall, reset_fall, release_time;
-    int half_index = 0;
 
     always @(posedge busy) half_start = $realtime;
     always @(posedge swap) half_start = $realtime;
