@@ -19,7 +19,38 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit d48d242, at the corners named in each column. All are on schematics with estimated wire loads. The comparator and swap network are not drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| test_ratio, test mode, whole converter with the controller in d_cosim | 1.88 to 2.12 | 2.016 | 1.974 | 1.963 |
+| test_code_0v5, test mode | 50 to 56 (tt) | 53 | | |
+| residual_offset, mean +/- 3 sigma of 30 mismatch samples | +/- 1.5 mV | 0.030 to 0.039 mV | | |
+| raw_offset, mean +/- 3 sigma of the same samples (reported) | none | -7.8 to 3.3 mV | | |
+| comparator_noise, .noise estimate | 250 uV | 131.8 uV | 116.5 uV | 152.3 uV |
+| comparator_noise_stretch | 150 uV (stretch) | met | met | missed |
+| ramp_linearity, normal mode, 0.05 to 1.2 V | 0.1% | 0.0003% | 0.00002% | 0.023% |
+| loop_pm_normal | 60 deg | 84.4 | 84.6 | 83.5 |
+| loop_pm_test | 60 deg | 84.4 | 84.6 | 83.5 |
+| bias_startup, 10 us supply ramp | 10 us | 0.42 us | 0.45 us | 0.38 us |
+| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | 0.232 mW | | |
+| model_inl, model_dnl, model_agreement | 1 LSB, 0.5 LSB, 2 codes | not built | | |
+| ctrl_bench, ctrl_reset, ctrl_setup_slack, ctrl_hold_slack, ctrl_route | | not built | | |
+
+The project adds rows of its own, from the design review and its second reading:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| level_shift_hardest, ss_cold with VDDA 3.6 V | 20 ns | | 1.55 ns | |
+| level_shift_delay | 20 ns | 1.13 ns | 1.50 ns | 1.09 ns |
+| comparator_delay, mean at the normal slope | 50 ns | 27.6 ns | 34.1 ns | 24.7 ns |
+| bias_startup_slow, 10 ms supply ramp | 10 us | 0 | 0 | 0 |
+| bias_startup_zero, from a forced zero-current state | 10 us | 0.30 us | 0.48 us | 0.20 us |
+| reset_residue, start level after a clipped half less that after a short one | +/- 0.2 mV | 0.0009 mV | 0.0012 mV | 0.0020 mV |
+| bottom_plate_low, during discharge | at least -100 mV | -35 mV | -26 mV | -52 mV |
+| zero_input_clip, clip_low when converting 0 V | 0 | 0 | 0 | 0 |
+
+A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The verdict of that run was SIGNOFF OPEN, with every failing item on the pending list (the model and the controller's flow are not built). `signoff/pending` lists everything that is still open.
 
 ## Commands
 
@@ -28,7 +59,7 @@ RESULTS_TABLE
 | `make` | netlists the schematics, compiles the controller for ngspice's d_cosim, and runs one test-mode conversion of the whole converter at the typical corner, printing its counts and code |
 | `make test` | the above, the project's pytest cases, `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
 
-`.ci/run` installs what the build needs and calls `make test`. CI_TIME
+`.ci/run` installs what the build needs and calls `make test`. On commit d48d242 it took 126 s of wall time on an 8-core machine.
 
 ## Sign-off
 
