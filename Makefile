@@ -9,11 +9,11 @@ CELLS := bias_gen vi_opamp ramp_source ramp_cap swap_network level_shifter compa
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(CELLS))
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all build netlist cosim convert test clean
+.PHONY: all build netlist cosim layout plots convert crossings test clean
 
 all: build convert
 
-build: netlist cosim
+build: netlist cosim layout
 
 # One test-mode conversion of 0.5 V on transistors at the typical corner
 convert: build
@@ -34,6 +34,33 @@ cosim: $(BUILD)/cosim/adc_ctrl_cosim.vvp
 $(BUILD)/cosim/adc_ctrl_cosim.vvp: rtl/adc_ctrl.sv rtl/adc_ctrl_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# Drawn cells: one Magic Tcl script each, writing .mag and .gds into build/layout
+LAYOUTS := comparator swap_network
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(patsubst %,$(BUILD)/layout/%.gds,$(LAYOUTS))
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Layout pictures for the documents, committed with this rule as their generator
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+plots: layout
+	for cell in $(LAYOUTS); do \
+		$(KLAYOUT_PYTHON) scripts/plot_layout.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png --width 600 || exit 1; \
+	done
+
+# Shortest bench of each block at the range crossings, outside CI
+CROSSING_BENCHES := bias_startup vi_loop ramp_current ramp_reset swap_offset comparator_noise level_shift
+CROSSING_CORNERS := ss_cold_high,ss_hot_low,ff_hot_low,ff_cold_high,ff_hot_wcs,ss_cold_bcs
+
+crossings: build
+	signoff sim crossings/ramp_adc_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 0 -j 3 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -1,7 +1,12 @@
 * Whole-converter harness: ramp_adc on transistors, adc_ctrl in d_cosim
 
-.subckt adc_harness vdda vddd vin_src vref_src clk rst_n start test_mode
+.subckt adc_harness vdda vddd vin_src start test_mode
 + busy done count_a count_b code clip_low clip_high
+
+* 1.2 V reference, 20 MHz clock with 1 ns edges, reset released at 1 us
+vvref vref_src 0 1.2
+vclk clk 0 pulse(0 {vdig} 0 1n 1n 24n 50n)
+vrst_n rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
 
 * VIN and VREF through 1 kOhm
 xrvin vin_src vin 0 rppd w=1u l=3.6u b=0 m=1

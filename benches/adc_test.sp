@@ -5,14 +5,11 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
-vvref vref_src 0 1.2
 
 * VIN steps while the controller is idle
 vvin vin_src 0 pwl(0 0 16u 0 16.1u 0.2 26u 0.2 26.1u 0.5 40u 0.5 40.1u 0.8)
 
-* 20 MHz clock with 1 ns edges, reset, test mode and one start for each input
-vclk clk 0 pulse(0 {vdig} 0 1n 1n 24n 50n)
-vrst_n rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
+* test mode and one start for each input
 vtest_mode test_mode 0 {vdig}
 vstart start 0 pwl(0 0
 + 10.01u 0 10.011u {vdig} 10.21u {vdig} 10.211u 0
@@ -20,7 +17,7 @@ vstart start 0 pwl(0 0
 + 27.01u 0 27.011u {vdig} 27.21u {vdig} 27.211u 0
 + 41.01u 0 41.011u {vdig} 41.21u {vdig} 41.211u 0)
 
-xharness vdda vddd vin_src vref_src clk rst_n start test_mode
+xharness vdda vddd vin_src start test_mode
 + busy done count_a count_b code clip_low clip_high adc_harness
 
 .control

@@ -52,16 +52,12 @@ noise v(xcmp.p1, xcmp.n1) vvin dec 20 1k 10G 1000
 setplot noise2
 let vn = onoise_total / $gain * 1e6
 
-* The kit can give a fully-on switch negative thermal noise, which would show
-* here as nan or a value near zero, so the four on switches are printed alone.
 * The VIN resistor is printed to show that rppd is noisy in .noise. The
 * per-device totals that ngspice lists are wrong for these models, so only
-* named components are read.
-let switch_power = onoise_total_n.xswap.xm1.nsg13_hv_nmos_idid^2 + onoise_total_n.xswap.xm2.nsg13_hv_pmos_idid^2 + onoise_total_n.xswap.xm3.nsg13_hv_nmos_idid^2 + onoise_total_n.xswap.xm4.nsg13_hv_pmos_idid^2
-let switches = sqrt(switch_power) / $gain * 1e6
+* named components are read. The swap network is simulated from its extracted
+* layout, whose devices Magic numbers, so its on switches are not named here.
 let resistor = "onoise_total_n.xrvin.nr1_body thermal noise" / $gain * 1e6
 echo "vn_uv = $&vn"
-echo "on_switches_uv = $&switches"
 echo "vin_resistor_uv = $&resistor"
 .endc
 

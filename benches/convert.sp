@@ -5,15 +5,12 @@
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
-vvref vref_src 0 1.2
 vvin vin_src 0 0.5
 
-vclk clk 0 pulse(0 {vdig} 0 1n 1n 24n 50n)
-vrst_n rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
 vtest_mode test_mode 0 {vdig}
 vstart start 0 pwl(0 0 2.01u 0 2.011u {vdig} 2.21u {vdig} 2.211u 0)
 
-xharness vdda vddd vin_src vref_src clk rst_n start test_mode
+xharness vdda vddd vin_src start test_mode
 + busy done count_a count_b code clip_low clip_high adc_harness
 
 .control

@@ -1,28 +1,66 @@
-* swap_offset: comparator offset in both swap states, slow and normal ramp
+* swap_offset: comparator offset and lag in both swap states, slow, normal and test slopes
+
+.param vin_level = 0.6
+.param slope_slow = 0.5e3
+.param slope_normal = 23.4e3
+.param slope_test = 187.5e3
+
+* Slow ramps span 30 mV about VIN. Normal and test ramps start 100 mV below VIN,
+* so the comparator leaves saturation as in a conversion, and end 50 mV above.
+.param span_slow = 0.03
+.param low_fast = {vin_level - 0.1}
+.param high_fast = {vin_level + 0.05}
+.param time_normal = {0.15 / slope_normal}
+.param time_test = {0.15 / slope_test}
+
+* Timeline of the four fast ramps, each held 2 us low and 1 us high
+.param t_normal_a = 130u
+.param t_normal_b = {t_normal_a + time_normal + 4u}
+.param t_test_a = {t_normal_b + time_normal + 4u}
+.param t_test_b = {t_test_a + time_test + 4u}
+.param t_end = {t_test_b + time_test + 1u}
+.csparam vin_level = {vin_level}
+.csparam slope_slow = {slope_slow}
+.csparam slope_normal = {slope_normal}
+.csparam slope_test = {slope_test}
+.csparam t_normal_a = {t_normal_a}
+.csparam t_normal_b = {t_normal_b}
+.csparam t_test_a = {t_test_a}
+.csparam t_test_b = {t_test_b}
+.csparam t_end = {t_end}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
 vssd vssd 0 0
 
-* VIN at mid-range through 1 kOhm
-vvin vin_src 0 0.6
+* VIN through 1 kOhm
+vvin vin_src 0 {vin_level}
 xrvin vin_src vin 0 rppd w=1u l=3.6u b=0 m=1
 
 * RAMP is the top plate of the 20 pF ramp capacitor, so we drive a 20 pF
 * cap_cmim from a PWL source through 1 kOhm. The comparator then kicks back into
 * 20 pF as in use, and the RC lag does not matter because trips are read on the
-* node itself. The ramp runs from VIN - 15 mV to VIN + 15 mV four times, at
-* 0.5 mV/us in state A and in state B, then at 23.4 mV/us in both.
-vramp ramp_src 0 pwl(
-+ 0 0.585 2u 0.585 62u 0.615
-+ 63u 0.585 65u 0.585 125u 0.615
-+ 126u 0.585 128u 0.585 129.282u 0.615
-+ 131u 0.615 132u 0.585 134u 0.585 135.282u 0.615 136u 0.615)
+* node itself.
+vramp ramp_src 0 dc {vin_level} pwl(
++ 0 {vin_level - 0.015} 2u {vin_level - 0.015} 62u {vin_level + 0.015}
++ 63u {vin_level + 0.015} 64u {vin_level - 0.015} 66u {vin_level - 0.015} 126u {vin_level + 0.015}
++ 127u {vin_level + 0.015} 128u {low_fast}
++ {t_normal_a} {low_fast} {t_normal_a + time_normal} {high_fast}
++ {t_normal_a + time_normal + 1u} {high_fast} {t_normal_a + time_normal + 2u} {low_fast}
++ {t_normal_b} {low_fast} {t_normal_b + time_normal} {high_fast}
++ {t_normal_b + time_normal + 1u} {high_fast} {t_normal_b + time_normal + 2u} {low_fast}
++ {t_test_a} {low_fast} {t_test_a + time_test} {high_fast}
++ {t_test_a + time_test + 1u} {high_fast} {t_test_a + time_test + 2u} {low_fast}
++ {t_test_b} {low_fast} {t_test_b + time_test} {high_fast})
 xrramp ramp_src ramp 0 rppd w=1u l=3.6u b=0 m=1
 xcramp ramp 0 cap_cmim w=115.5u l=115.5u m=1
 
-* SWAP from a kit buffer at VDDD, 1 ns edges, high in the B phases
-vswap swap_src 0 pwl(0 0 62u 0 62.001u {vdig} 125u {vdig} 125.001u 0 131u 0 131.001u {vdig})
+* SWAP from a kit buffer at VDDD, 1 ns edges. It changes while RAMP is high and
+* is high in the B phases.
+vswap swap_src 0 dc 0 pwl(0 0 63.5u 0 63.501u {vdig} 127.5u {vdig} 127.501u 0
++ {t_normal_a + time_normal + 1.5u} 0 {t_normal_a + time_normal + 1.501u} {vdig}
++ {t_normal_b + time_normal + 1.5u} {vdig} {t_normal_b + time_normal + 1.501u} 0
++ {t_test_a + time_test + 1.5u} 0 {t_test_a + time_test + 1.501u} {vdig})
 xswapbuf swap swap_src vddd vssd sg13g2_buf_1
 xls swap sw sw_b vdda vddd 0 level_shifter
 
@@ -38,24 +76,61 @@ xbias vdda 0 ibias vdda vdda bias_gen
 
 .control
 set num_threads=1
+
+* Levels kept as shell variables, since each analysis opens a new plot
+op
+let half_level = v(vddd) / 2
+let sweep_low = vin_level - 0.03
+let sweep_high = vin_level + 0.03
+set half = $&half_level
+set vdig_level = $&v(vddd)
+set sweep_low = $&sweep_low
+set sweep_high = $&sweep_high
+
+* Static trips, RAMP swept slowly through VIN in each swap state
+dc vramp $sweep_low $sweep_high 10u
+meas dc trip_a_static find v(ramp) when v(comp)=$half rise=1
+meas dc vin_static find v(vin) when v(comp)=$half rise=1
+set trip_a_static = $&trip_a_static
+set vin_static = $&vin_static
+alter vswap dc = $vdig_level
+dc vramp $sweep_low $sweep_high 10u
+meas dc trip_b_static find v(ramp) when v(comp)=$half fall=1
+set trip_b_static = $&trip_b_static
+alter vswap dc = 0
+
 save ramp vin comp vddd
-tran 20n 136u
-let half = v(vddd)[0] / 2
+tran 20n $&t_end
+meas tran trip_a_slow find v(ramp) when v(comp)=$half rise=1 from=2u to=63u
+meas tran trip_b_slow find v(ramp) when v(comp)=$half fall=1 from=66u to=127u
+meas tran trip_a_normal find v(ramp) when v(comp)=$half rise=1 from=$&t_normal_a to=$&t_normal_b
+meas tran trip_b_normal find v(ramp) when v(comp)=$half fall=1 from=$&t_normal_b to=$&t_test_a
+meas tran trip_a_test find v(ramp) when v(comp)=$half rise=1 from=$&t_test_a to=$&t_test_b
+meas tran trip_b_test find v(ramp) when v(comp)=$half fall=1 from=$&t_test_b to=$&t_end
+meas tran vin_level_tran find v(vin) at=60u
 
-meas tran trip_a_slow find v(ramp) when v(comp)=$&half rise=1 from=2u to=62u
-meas tran trip_b_slow find v(ramp) when v(comp)=$&half fall=1 from=65u to=125u
-meas tran trip_a_normal find v(ramp) when v(comp)=$&half rise=1 from=128u to=131u
-meas tran trip_b_normal find v(ramp) when v(comp)=$&half fall=1 from=134u to=136u
-meas tran vin_level find v(vin) at=60u
-
-let raw = (trip_a_slow - vin_level) * 1e3
-let residual = ((trip_a_slow + trip_b_slow) / 2 - vin_level) * 1e3
-let slope_step = 23.4e3 - 0.5e3
-let delay_a = (trip_a_normal - trip_a_slow) / slope_step
-let delay_b = (trip_b_normal - trip_b_slow) / slope_step
-let delay = (delay_a + delay_b) / 2 * 1e9
+* Offsets and residual on the slow ramp, as the specification measures them
+let raw = (trip_a_slow - vin_level_tran) * 1e3
+let residual = ((trip_a_slow + trip_b_slow) / 2 - vin_level_tran) * 1e3
+let static_raw = ($trip_a_static - $vin_static) * 1e3
 echo "raw_mv = $&raw"
 echo "residual_mv = $&residual"
+echo "static_raw_mv = $&static_raw"
+
+* Lag behind the static trip of the same swap state
+let lag_a_slow = (trip_a_slow - $trip_a_static) / slope_slow * 1e9
+let lag_b_slow = (trip_b_slow - $trip_b_static) / slope_slow * 1e9
+let lag_a_normal = (trip_a_normal - $trip_a_static) / slope_normal * 1e9
+let lag_b_normal = (trip_b_normal - $trip_b_static) / slope_normal * 1e9
+let lag_a_test = (trip_a_test - $trip_a_static) / slope_test * 1e9
+let lag_b_test = (trip_b_test - $trip_b_static) / slope_test * 1e9
+let delay = (lag_a_normal + lag_b_normal) / 2
+echo "lag_a_slow_ns = $&lag_a_slow"
+echo "lag_b_slow_ns = $&lag_b_slow"
+echo "lag_a_normal_ns = $&lag_a_normal"
+echo "lag_b_normal_ns = $&lag_b_normal"
+echo "lag_a_test_ns = $&lag_a_test"
+echo "lag_b_test_ns = $&lag_b_test"
 echo "delay_ns = $&delay"
 .endc
 

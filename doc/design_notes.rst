@@ -9,6 +9,12 @@ Ramp path
 Ramp current against RAMP voltage at high VDDA
    The first mirror switched each unit's cascode gate between the cascode bias and VDDA. ``ramp_current`` gave 0.086% at ff_hot, and 0.158% with larger cascodes. Two effects added up: impact-ionisation current in the conducting cascode, which sees about 3 V drain to source with RAMP at 0.05 V, and gate-induced drain leakage in the seven off test cascodes. Each unit now has a fixed cascode with two narrow steering switches below it, one to RAMP and one to the dump node, which gives 0.023% at ff_hot.
 
+Test-mode unit ratio
+   Test mode is only useful to a tester if eight units predict one. With every mirror unit written out as its own instance at the first cut's 4u/8u, 30 samples of ``ramp_ratio`` at tt gave I_test / (8 I_normal) - 1 from -2.30% to +2.29% (mean +/- 3 sigma, sigma 0.764%). The grouped m=20 and m=7 devices of the first cut had given about the same spread, because the kit scales the mismatch of m= copies by 1/sqrt(m). Each unit is now two 7u/10u devices in series, since the kit's models stop at L = 10 um, which lowers gm/Id as well as adding area. The same run gives -0.684% to +0.742% (sigma 0.238%), and -0.766% to +0.833% at ss_cold. The stacks leave the pass device 0.765 V from drain to source at ss_cold with wcs passives (0.144 V needed) and the input cascode 0.725 V (0.142 V needed). The gate area on the mirror's diode node grew to about 3900 um2, which the loop does not see because that node lies outside it.
+
+Reset residue in slow silicon when hot
+   With the 0.8/1 um reset switch, ``ramp_reset`` at ss_cold with the temperature at 110 C (VDDA 3.0 V, wcs passives) started the ramp 0.278 mV higher after a clipped half than after a short one. The switch gets only about nine time constants in its 32 closed clocks there. It is now 1.6/1 um (about 2 kOhm), which gives 0.00012 mV at that crossing and leaves ``ramp_current`` at ff_hot at 0.0236%, so the off switch's leakage is still no part of the linearity figure. The faster discharge doubles the peak current through the bottom-plate switch, and the bottom plate fell to -85.8 mV at ff_hot against the -100 mV row. The bottom-plate switch is now 20 um wide (100 Ohm), which gives -43.8 mV at ff_hot and -45.9 mV at ff_hot with the temperature at -20 C.
+
 Pedestal divided from VREF
    A 600 kOhm divider from VREF has about 10 kOhm of source resistance. With 20 pF this is only about three time constants in the 16 pedestal clocks, leaving roughly 0.8 mV, and it loads VREF by 2 uA through the source's 1 kOhm. This was worked out by hand, not simulated. VPED is now a tap at 2.13 kOhm on the 128 kOhm reference resistor. It is ratiometric, draws no extra current, and has about 2 kOhm of source resistance. ``ramp_reset`` shows the bottom plate settled and RAMP starting at -19.9 to -20.1 mV at all three corners.
 
@@ -27,6 +33,87 @@ Test mode in vi_loop
 Sign of the ramp current
    The ramp current is ``i(vhold)``, not its negative. The first version printed a negative variation, which a limit with a lone maximum must not accept.
 
+Range crossings
+---------------
+
+The sign-off corners are slow and cold at low supply, and fast and hot at high supply. The crossings below are the other ends of the specification's ranges, run once outside CI with ``make crossings``, which runs each block's shortest bench through ``crossings/ramp_adc_crossings.toml`` (the project's configuration with six more corners). VDDD is 1.08 V with slow silicon or a 3.0 V VDDA, and 1.32 V otherwise. The swap network was simulated from its extracted layout and every other block from its schematic (the comparator without its wire loads). Every row held at every crossing, except the noise stretch target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (block), figure
+     - ss, -20 C, 3.6 V, wcs
+     - ss, 110 C, 3.0 V, wcs
+     - ff, 110 C, 3.0 V, bcs
+     - ff, -20 C, 3.6 V, bcs
+     - ff, 110 C, 3.6 V, wcs
+     - ss, -20 C, 3.0 V, bcs
+   * - bias_startup (bias_gen), settle_us
+     - 0.47
+     - 0.33
+     - 0.37
+     - 0.52
+     - 0.37
+     - 0.49
+   * - vi_loop (vi_opamp), pm_normal_deg and pm_test_deg
+     - 85.1
+     - 84.0
+     - 83.2
+     - 84.5
+     - 84.7
+     - 83.5
+   * - ramp_current (ramp_source), variation_pct
+     - 0.00001
+     - 0.0018
+     - 0.0118
+     - 0.0028
+     - 0.0264
+     - 0.00001
+   * - ramp_reset (ramp_cap), reset_residue_mv
+     - 0
+     - 0.00012
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ramp_reset (ramp_cap), bottom_plate_low_mv
+     - -30.9
+     - -25.2
+     - -42.8
+     - -45.9
+     - -30.8
+     - -37.4
+   * - swap_offset (swap_network, comparator), residual_mv
+     - 0.197
+     - 0.045
+     - 0.023
+     - 0.021
+     - 0.026
+     - 0.207
+   * - swap_offset, delay_ns
+     - 37.9
+     - 31.5
+     - 22.3
+     - 20.3
+     - 27.0
+     - 37.1
+   * - comparator_noise (comparator), vn_uv
+     - 118.3
+     - 160.0
+     - 158.8
+     - 120.5
+     - 157.8
+     - 119.8
+   * - level_shift (level_shifter), delay_ns
+     - 1.54
+     - 2.05
+     - 1.42
+     - 0.73
+     - 1.13
+     - 1.43
+
+The hot crossings miss the 150 uV noise stretch target, as ff_hot does, because the comparator's thermal noise rises with temperature. ramp_reset also ran with the temperature at 110 C at every crossing (worst residue 0.00012 mV, lowest bottom plate -43.8 mV).
+
 Comparator path
 ---------------
 
@@ -41,6 +128,15 @@ Clamp on the second stage
 
 Noise with wide loads
    NMOS loads in weak inversion gave 190 uV of input-referred noise. Longer loads with less gm (2u/3u) and a 1.5 mirror ratio into the second stage gave 131.8 uV at tt in ``comparator_noise``, and were faster too.
+
+Comparator lag read from a fixed-delay formula
+   ``swap_offset`` first took the delay as the shift of the trip between the slow and the normal ramp divided by the slope step. That assumes a fixed delay, but the comparator acts like a gain-bandwidth-limited integrator whose lag in volts grows with slope, so at ss_cold it read 34.1 ns. The bench now finds the static trip of each swap state with a .dc sweep in 10 uV steps and reads the lag of each ramp behind it. At ss_cold the lag is 33.6 ns (state A) and 41.8 ns (state B) at the normal slope, mean 37.7 ns, 18.4 and 23.6 ns at the test-mode slope, and 351 and 422 ns on the slow ramp, where it adds about 0.2 mV to the residual. The ramps of the normal and test slopes start 100 mV below VIN, so the comparator leaves saturation as it does in a conversion. VIN and the three slopes are parameters (``--at vin_level=0.05,1.15`` moved the mean lag at tt from 25.0 to 25.9 ns).
+
+Static residual
+   In a .dc sweep the swap switches carry no current and the two swap states are exact mirror images, so the residual of the static trips is zero to rounding with or without mismatch. It says nothing and is not printed. The residual is taken from the slow ramp, as the specification asks.
+
+Control variables across analyses
+   Each ngspice analysis opens a new plot, and ``$&`` only sees the current one. ``swap_offset`` keeps the levels and the static trips as shell variables, and takes VIN and the slopes from ``.csparam`` so that one parameter sets both the stimulus and the arithmetic.
 
 ngspice noise listing
    The per-device noise totals that ngspice lists were wrong for these models (4 mV against 64 uV integrated from the named output), so ``comparator_noise`` integrates only the named output and the named components that it prints.
@@ -57,9 +153,10 @@ Operating point with the reset open
 ``$isunknown`` in Icarus 13
    Icarus 13 returns 1 from ``$isunknown`` on any concatenation, even a fully known one. The controller testbench checks for unknowns with ``(^{...}) === 1'bx`` instead.
 
-Known simplifications
----------------------
+Silent saturation at 0 V
+   With zero constants of 20 (normal) and 5 (test), equal to the typical 0 V averages, a fast corner read code 0 for inputs up to about 4 mV with clip_low low. The controller now raises clip_low whenever the average does not exceed the zero constant, and the constants are 14 and 3, below the 0 V averages of the fastest corner. ``adc_normal`` reads 0 V as code 3 at ff_hot, 6 at tt and 9 at ss_cold, and ``adc_test`` reads it as an average of 4 against 3 at ff_hot. The test-mode code at 0.5 V is 55 at tt. The offset that remains at 0 V is removed with the gain by the tester's two-point calibration.
 
-The mirror input of ``ramp_source`` is one device with m=20 and the seven test units one device with m=7, so each group shares one mismatch draw. Mismatch runs of the ramp path will need the units written out one by one.
+Zero constants
+--------------
 
-The zero constants of the controller are estimates (normal mode 20 counts, test mode 5). The test-mode code at 0.5 V is 53 at tt, as expected. In normal mode ``adc_power`` reads code 514 at 0.6 V at tt, where 512 is ideal, which mixes the slope error and the offset. Gain and offset are calibrated by the tester procedure, which is not built yet.
+The zero constants take up the pedestal (about -20 mV), the synchroniser's two clocks and the comparator lag. The pedestal is a fixed voltage, so in counts it follows the slope, and the 0 V average moves from 17 counts at ff_hot to 23 at ss_cold in normal mode. Constants below the smallest average leave a few codes of offset at the other corners, which the calibration removes. A constant above it would hide the bottom of the range.

@@ -74,3 +74,43 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - ``bias_startup``, ``bias_startup_slow``, ``bias_startup_zero`` at every corner.
 
 The reviewers also checked and found sound the pass device's headroom at ss_cold, the count windows, the noise budget (227 uV against 290 uV), the INL shares, the XOR and synchroniser sequence, the loop pole at the reference node, and the resistor's flicker noise.
+
+Review of the first cut
+-----------------------
+
+The first cut was read again at netlist level against the requirement and its own sign-off results, and its benches were run at range crossings that the sign-off corners leave out. Five cases followed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At ss, 110 C, VDDA 3.0 V with wcs passives the RAMP start level after a clipped half was 0.278 mV above that after a short half, against the project's 0.2 mV. The 0.8/1 um reset switch had about nine time constants in its 32 closed clocks.
+     - serious
+     - Reset switch 1.6/1 um (0.00012 mV there). The bottom-plate switch was widened to 20 um so the bottom plate stays above -100 mV with the faster discharge.
+     - ``reset_residue_slow_hot`` (ss_cold at 110 C), ``reset_residue`` and ``bottom_plate_low`` at every corner, ``ramp_linearity`` at ff_hot.
+   * - R14
+     - Test mode did not predict the normal slope. I_test / (8 I_normal) had sigma 0.71% in 30 samples at tt, with the mirror input and the test units each sharing one mismatch draw.
+     - serious
+     - Every mirror unit is its own instance, sized for the ratio. The tester calibrates gain and zero from two normal-mode conversions and uses test mode as a screen.
+     - ``test_unit_ratio`` (30 fixed-seed samples at tt, mean +/- 3 sigma). The tester procedure is not built yet.
+   * - R15
+     - Fewer than 1024 codes at fast corners. The nominal slope is fixed by the test-mode code at 0.5 V, so 1.2 V takes about 848 counts at ff_hot.
+     - serious (resolution)
+     - A slope trim set by the tester, planned once every row of the specification stands.
+     - ``fs_counts`` from two whole-converter normal-mode conversions at every corner. It stays in ``signoff/pending`` with its figure until the trim exists.
+   * - R16
+     - Normal-mode inputs from 0 to 4 mV read code 0 at ff_hot with clip_low low, because the zero constant equalled the typical 0 V average.
+     - serious
+     - clip_low is raised whenever the average does not exceed the zero constant, and the constants (14 normal, 3 test) lie below the fastest corner's 0 V averages.
+     - ``zero_input_clip_normal`` (normal-mode 0 V conversion at every corner), ``zero_input_clip``, ``test_code_0v5`` and the controller's testbench cases at and just above the constants.
+   * - R17
+     - The comparator delay figure under-read the lag. It assumed a fixed delay, while the lag grows with slope, so at ss_cold it gave 34.0 ns for a mean lag near 42 ns.
+     - moderate (verification)
+     - Lag is read against the static trip of each swap state at the slow, normal and test slopes, with VIN and the slopes as parameters for sweeps.
+     - ``comparator_delay`` (mean lag at the normal slope, every corner), ``residual_offset_nominal`` (slow-ramp residual at every corner beside the 30-sample ``residual_offset`` at tt).

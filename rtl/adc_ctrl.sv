@@ -3,10 +3,12 @@
 // from ramp release to the synchronised comparator trip. The second half swaps the
 // comparator inputs and releases the ramp on a falling edge, so the two counts
 // quantise half a clock apart and their rounded average cancels the offset.
+// clip_low is also raised when the average does not exceed the mode's zero
+// constant, so a saturated code at the bottom of the range is never silent.
 
 module adc_ctrl #(
-    parameter int ZERO_NORMAL = 20,
-    parameter int ZERO_TEST = 5
+    parameter int ZERO_NORMAL = 14,
+    parameter int ZERO_TEST = 3
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -62,6 +64,7 @@ module adc_ctrl #(
     logic [11:0] sum;
     logic [10:0] average;
     logic [10:0] zero;
+    logic        at_zero;
 
     // Comparator synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -84,6 +87,7 @@ module adc_ctrl #(
     assign sum = {1'b0, first_count} + {1'b0, count} + 12'd1;
     assign average = sum[11:1];
     assign zero = test_en ? 11'(ZERO_TEST) : 11'(ZERO_NORMAL);
+    assign at_zero = average <= zero;
 
     // Sequencer and counter
     always_ff @(posedge clk or negedge rst_n) begin
@@ -151,8 +155,8 @@ module adc_ctrl #(
                     end else begin
                         count_a <= first_count;
                         count_b <= count;
-                        code <= average > zero ? average - zero : 11'd0;
-                        clip_low <= first_low | end_low;
+                        code <= at_zero ? 11'd0 : average - zero;
+                        clip_low <= first_low | end_low | at_zero;
                         clip_high <= first_high | end_high;
                         counting <= 1'b0;
                         second_half <= 1'b0;

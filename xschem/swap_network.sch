@@ -62,16 +62,3 @@ C {lab_pin.sym} 480 520 0 0 {name=l29 lab=SW_B}
 C {lab_pin.sym} 520 490 0 1 {name=l30 lab=INN}
 C {lab_pin.sym} 520 550 0 1 {name=l31 lab=RAMP}
 C {lab_pin.sym} 520 520 0 1 {name=l32 lab=VDDA}
-T {wire load} 900 10 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 940 100 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 940 70 0 1 {name=l33 lab=INP}
-C {lab_pin.sym} 940 130 0 1 {name=l34 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1020 100 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=l35 lab=INN}
-C {lab_pin.sym} 1020 130 0 1 {name=l36 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 940 240 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 940 210 0 1 {name=l37 lab=SW}
-C {lab_pin.sym} 940 270 0 1 {name=l38 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1020 240 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1020 210 0 1 {name=l39 lab=SW_B}
-C {lab_pin.sym} 1020 270 0 1 {name=l40 lab=VSSA}

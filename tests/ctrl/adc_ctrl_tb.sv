@@ -5,8 +5,8 @@
 module adc_ctrl_tb;
 
     localparam real PERIOD = 50.0;
-    localparam int ZERO_NORMAL = 20;
-    localparam int ZERO_TEST = 5;
+    localparam int ZERO_NORMAL = 14;
+    localparam int ZERO_TEST = 3;
     localparam int SEED = 12345;
 
     logic        clk = 1'b0;
@@ -115,7 +115,7 @@ module adc_ctrl_tb;
 
     task automatic convert(input real first, input real second, input logic mode);
         int expect_a, expect_b, expect_code, window, zero, cycles;
-        logic low_a, high_a, low_b, high_b;
+        logic low_a, high_a, low_b, high_b, low_code;
 
         trip_a = first;
         trip_b = second;
@@ -125,7 +125,8 @@ module adc_ctrl_tb;
         half_count(first, 1'b0, window, expect_a, low_a, high_a);
         half_count(second, 1'b1, window, expect_b, low_b, high_b);
         expect_code = (expect_a + expect_b + 1) / 2 - zero;
-        if (expect_code < 0) expect_code = 0;
+        low_code = expect_code <= 0;
+        if (low_code) expect_code = 0;
 
         @(negedge clk);
         @(negedge clk);
@@ -150,10 +151,10 @@ module adc_ctrl_tb;
         end
         if (busy) fail("busy still set with done");
         if (count_a != expect_a || count_b != expect_b || code != expect_code
-            || clip_low != (low_a | low_b) || clip_high != (high_a | high_b))
+            || clip_low != (low_a | low_b | low_code) || clip_high != (high_a | high_b))
             fail($sformatf("mode %0d trips %0.3f %0.3f: counts %0d %0d code %0d clips %b%b, expected %0d %0d code %0d clips %b%b",
                            mode, first, second, count_a, count_b, code, clip_low, clip_high,
-                           expect_a, expect_b, expect_code, low_a | low_b, high_a | high_b));
+                           expect_a, expect_b, expect_code, low_a | low_b | low_code, high_a | high_b));
 
         // Results stay put while idle
         repeat (20) @(negedge clk);
@@ -181,6 +182,12 @@ module adc_ctrl_tb;
         convert(530.3, 520.7, 1'b0);
         convert(520.7, 530.3, 1'b0);
         convert(55.2, 55.2, 1'b1);
+
+        // Averages just at and just above the zero constants, no half clipped
+        convert(12.3, 12.3, 1'b0);
+        convert(13.3, 13.3, 1'b0);
+        convert(1.3, 1.3, 1'b1);
+        convert(2.3, 2.3, 1'b1);
 
         // Half-clock interleave: trips just either side of the half point
         convert(10.45, 10.45, 1'b0);
