@@ -87,7 +87,10 @@ set vdig_level = $&v(vddd)
 set sweep_low = $&sweep_low
 set sweep_high = $&sweep_high
 
-* Static trips, RAMP swept slowly through VIN in each swap state
+* Static trips, RAMP swept slowly through VIN in each swap state. The extracted
+* comparator fails to converge at some sweep points at ss_cold with reltol=1e-4,
+* so the sweeps run at the default reltol and the transient at 1e-4.
+option reltol=1e-3
 dc vramp $sweep_low $sweep_high 10u
 meas dc trip_a_static find v(ramp) when v(comp)=$half rise=1
 meas dc vin_static find v(vin) when v(comp)=$half rise=1
@@ -98,6 +101,7 @@ dc vramp $sweep_low $sweep_high 10u
 meas dc trip_b_static find v(ramp) when v(comp)=$half fall=1
 set trip_b_static = $&trip_b_static
 alter vswap dc = 0
+option reltol=1e-4
 
 save ramp vin comp vddd
 tran 20n $&t_end

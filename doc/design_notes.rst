@@ -138,6 +138,15 @@ Static residual
 Control variables across analyses
    Each ngspice analysis opens a new plot, and ``$&`` only sees the current one. ``swap_offset`` keeps the levels and the static trips as shell variables, and takes VIN and the slopes from ``.csparam`` so that one parameter sets both the stimulus and the arithmetic.
 
+Comparator lag on the drawn layout
+   The first floorplan of the comparator gave about 90 ns of lag at ss_cold on its extracted netlist, because OUT2 and OUT3 ran long wires and each fF on OUT2 costs about 1.5 ns there. The second stage and the output inverters now stand in PMOS-over-NMOS columns on one narrow channel. That layout still gave a mean lag of 51.9 ns at ss_cold in ``swap_offset`` (57.1 ns in state B) against the project's 50 ns, where the schematic with estimated wire loads had given 37.7 ns. Each input finger has its own drain diffusion, and N1 and P1 carry 24 to 29 fF of wiring. Private runs of the extracted netlist with scaled devices at ss_cold gave 49.0 ns with the second stage twice as wide, 48.4 ns with a 15 uA tail and 45.2 ns with both, while a cross pair at 0.8 of the diodes slowed it to 57.8 ns and one at 0.5 to 53.0 ns. The tail mirror is now two 6u/2u devices (15 uA) and the second stage is twice as wide, which gives 45.7 ns at ss_cold on the redrawn layout, with 22.9 ns at ff_hot and 29.5 ns at tt. The common-mode ends held (45.0 ns with VIN at 0 V and 45.6 ns at 1.2 V, ss_cold).
+
+DC sweeps on the extracted comparator
+   At ss_cold some points of the static-trip sweeps failed to converge at reltol=1e-4 on the extracted comparator, fell back to a transient operating point and gave a false trip. The sweeps in ``swap_offset`` and ``comparator_lag`` run at ngspice's default reltol of 1e-3 and the transients at 1e-4. At tt both settings give the same trip.
+
+Switch noise on the extracted swap network
+   ``comparator_noise`` used to print the on switches' share by their schematic names, to catch the negative thermal noise that the kit can give a fully-on switch. Magic numbers the extracted devices, so those names are gone and the print was dropped. A private copy of the bench with the extracted names (devices x2, x3, x4 and x6, the four on switches in state A) gave 53.3, 44.8 and 66.9 uV at tt, ss_cold and ff_hot, all positive, with the comparator still on its schematic.
+
 ngspice noise listing
    The per-device noise totals that ngspice lists were wrong for these models (4 mV against 64 uV integrated from the named output), so ``comparator_noise`` integrates only the named output and the named components that it prints.
 

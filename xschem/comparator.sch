@@ -19,12 +19,12 @@ C {lab_pin.sym} -480 70 0 1 {name=l2 lab=VDDA}
 C {lab_pin.sym} -480 130 0 1 {name=l3 lab=IBIAS}
 C {lab_pin.sym} -480 100 0 1 {name=l4 lab=VDDA}
 T {bias_gen sinks 5 uA here} -430 80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -500 220 0 0 {name=M2 l=2u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -500 220 0 0 {name=M2 l=2u w=6u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 220 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} -480 190 0 1 {name=l6 lab=VDDA}
 C {lab_pin.sym} -480 250 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} -480 220 0 1 {name=l8 lab=VDDA}
-T {10 uA tail} -430 200 0 0 0 0.2 0.2 {}
+T {15 uA tail, sets the lag at ss_cold} -430 200 0 0 0 0.2 0.2 {}
 T {input pair} -60 10 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l9 lab=INP}
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 730 0 1 {name=l30 lab=P1}
 C {lab_pin.sym} 20 790 0 1 {name=l31 lab=VSSA}
 C {lab_pin.sym} 20 760 0 1 {name=l32 lab=VSSA}
 T {second stage} 440 10 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=M9 l=0.7u w=2.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=M9 l=0.7u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 100 0 0 {name=l33 lab=D2}
 C {lab_pin.sym} 520 70 0 1 {name=l34 lab=VDDA}
 C {lab_pin.sym} 520 130 0 1 {name=l35 lab=D2}
@@ -77,19 +77,19 @@ C {lab_pin.sym} 520 100 0 1 {name=l36 lab=VDDA}
 T {short mirror keeps OUT2 light, its
 offset is divided by the first
 stage gain} 570 80 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 220 0 0 {name=M10 l=0.7u w=2.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 220 0 0 {name=M10 l=0.7u w=4.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 220 0 0 {name=l37 lab=D2}
 C {lab_pin.sym} 520 190 0 1 {name=l38 lab=VDDA}
 C {lab_pin.sym} 520 250 0 1 {name=l39 lab=OUT2}
 C {lab_pin.sym} 520 220 0 1 {name=l40 lab=VDDA}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=M11 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 400 0 0 {name=M11 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 400 0 0 {name=l41 lab=P1}
 C {lab_pin.sym} 520 370 0 1 {name=l42 lab=D2}
 C {lab_pin.sym} 520 430 0 1 {name=l43 lab=VSSA}
 C {lab_pin.sym} 520 400 0 1 {name=l44 lab=VSSA}
-T {1.5 times the diode current, small
+T {3 times the diode current, small
 drains on OUT2 for speed} 570 380 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=M12 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 520 0 0 {name=M12 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 520 0 0 {name=l45 lab=N1}
 C {lab_pin.sym} 520 490 0 1 {name=l46 lab=OUT2}
 C {lab_pin.sym} 520 550 0 1 {name=l47 lab=VSSA}
@@ -105,7 +105,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1000 220 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 980 220 0 0 {name=l53 lab=OUT2}
 C {lab_pin.sym} 1020 190 0 1 {name=l54 lab=OUT3}
 C {lab_pin.sym} 1020 250 0 1 {name=l55 lab=VSSD}
-C {lab_pin.sym} 1020 220 0 1 {name=l56 lab=VSSD}
+C {lab_pin.sym} 1020 220 0 1 {name=l56 lab=VSSA}
 T {threshold near 0.5 V, where OUT2
 swings fastest from ground} 1070 200 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -118,20 +118,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1000 520 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 980 520 0 0 {name=l61 lab=OUT3}
 C {lab_pin.sym} 1020 490 0 1 {name=l62 lab=COMP}
 C {lab_pin.sym} 1020 550 0 1 {name=l63 lab=VSSD}
-C {lab_pin.sym} 1020 520 0 1 {name=l64 lab=VSSD}
-T {wire load} 1540 10 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1580 100 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1580 70 0 1 {name=l65 lab=N1}
-C {lab_pin.sym} 1580 130 0 1 {name=l66 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1660 100 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1660 70 0 1 {name=l67 lab=P1}
-C {lab_pin.sym} 1660 130 0 1 {name=l68 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1580 240 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1580 210 0 1 {name=l69 lab=OUT2}
-C {lab_pin.sym} 1580 270 0 1 {name=l70 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1660 240 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1660 210 0 1 {name=l71 lab=TAIL}
-C {lab_pin.sym} 1660 270 0 1 {name=l72 lab=VSSA}
-C {sg13g2_pr/cap_cpara.sym} 1580 380 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1580 350 0 1 {name=l73 lab=COMP}
-C {lab_pin.sym} 1580 410 0 1 {name=l74 lab=VSSD}
+C {lab_pin.sym} 1020 520 0 1 {name=l64 lab=VSSA}
+T {both NMOS bulks are the common
+substrate, VSSA} 1070 500 0 0 0 0.2 0.2 {}
