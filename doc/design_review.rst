@@ -110,7 +110,7 @@ The first cut was read again at netlist level against the requirement and its ow
      - clip_low is raised whenever the average does not exceed the zero constant, and the constants (14 normal, 3 test) lie below the fastest corner's 0 V averages.
      - ``zero_input_clip_normal`` (normal-mode 0 V conversion at every corner), ``zero_input_clip``, ``test_code_0v5`` and the controller's testbench cases at and just above the constants.
    * - R17
-     - The comparator delay figure under-read the lag. It assumed a fixed delay, while the lag grows with slope, so at ss_cold it gave 34.0 ns for a mean lag near 42 ns.
+     - The comparator delay figure under-read the lag. It assumed a fixed delay, while the lag grows with slope, so at ss_cold it gave 34.1 ns where the lag behind the static trip was 37.7 ns (33.6 ns in one swap state and 41.8 ns in the other).
      - moderate (verification)
-     - Lag is read against the static trip of each swap state at the slow, normal and test slopes, with VIN and the slopes as parameters for sweeps.
+     - Lag is read against the static trip of each swap state at the slow, normal and test slopes, with VIN and the slopes as parameters for sweeps. On the drawn comparator the lag rose to 51.9 ns at ss_cold, so its tail and second stage were strengthened (45.7 ns).
      - ``comparator_delay`` (mean lag at the normal slope, every corner), ``residual_offset_nominal`` (slow-ramp residual at every corner beside the 30-sample ``residual_offset`` at tt).

@@ -27,10 +27,11 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
     height = max(1, round(arguments.width * box.height() / box.width()))
+    view.resize(arguments.width, height)
+    view.zoom_box(box)
     arguments.png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(arguments.png), arguments.width, height)
     print(f"wrote {arguments.png} ({arguments.width} x {height})")

@@ -19,47 +19,72 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit d48d242, at the corners named in each column. All are on schematics with estimated wire loads. The comparator and swap network are not drawn yet, so no figure comes from an extracted layout.
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit b6e163e, at the corners named in each column. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| test_ratio, test mode, whole converter with the controller in d_cosim | 1.88 to 2.12 | 2.016 | 1.974 | 1.963 |
-| test_code_0v5, test mode | 50 to 56 (tt) | 53 | | |
-| residual_offset, mean +/- 3 sigma of 30 mismatch samples | +/- 1.5 mV | 0.030 to 0.039 mV | | |
-| raw_offset, mean +/- 3 sigma of the same samples (reported) | none | -7.8 to 3.3 mV | | |
-| comparator_noise, .noise estimate | 250 uV | 131.8 uV | 116.5 uV | 152.3 uV |
-| comparator_noise_stretch | 150 uV (stretch) | met | met | missed |
-| ramp_linearity, normal mode, 0.05 to 1.2 V | 0.1% | 0.0003% | 0.00002% | 0.023% |
-| loop_pm_normal | 60 deg | 84.4 | 84.6 | 83.5 |
-| loop_pm_test | 60 deg | 84.4 | 84.6 | 83.5 |
-| bias_startup, 10 us supply ramp | 10 us | 0.42 us | 0.45 us | 0.38 us |
-| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | 0.232 mW | | |
-| model_inl, model_dnl, model_agreement | 1 LSB, 0.5 LSB, 2 codes | not built | | |
-| ctrl_bench, ctrl_reset, ctrl_setup_slack, ctrl_hold_slack, ctrl_route | | not built | | |
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| test_ratio, test mode, whole converter with the controller in d_cosim | 1.88 to 2.12 | whole converter, drawn cells extracted | 2.031 | 1.974 | 1.963 |
+| test_code_0v5, test mode | 50 to 56 (tt) | whole converter, drawn cells extracted | 55 | | |
+| residual_offset, mean +/- 3 sigma of 30 mismatch samples | +/- 1.5 mV | extracted comparator and swap network | 0.028 to 0.042 mV | | |
+| raw_offset, mean +/- 3 sigma of the same samples (reported) | none | extracted comparator and swap network | -7.2 to 3.1 mV | | |
+| comparator_noise, .noise estimate | 250 uV | extracted comparator and swap network | 96.8 uV | 83.8 uV | 114.9 uV |
+| comparator_noise_stretch | 150 uV (stretch) | extracted comparator and swap network | met | met | met |
+| ramp_linearity, normal mode, 0.05 to 1.2 V | 0.1% | schematic ramp path, extracted cells as load | 0.0003% | 0.00001% | 0.022% |
+| loop_pm_normal | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
+| loop_pm_test | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
+| bias_startup, 10 us supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0.42 us | 0.45 us | 0.38 us |
+| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted | 0.306 mW | | |
+| model_inl, model_dnl, model_agreement | 1 LSB, 0.5 LSB, 2 codes | not built | | | |
+| ctrl_bench, ctrl_reset, ctrl_setup_slack, ctrl_hold_slack, ctrl_route | | not built | | | |
 
-The project adds rows of its own, from the design review and its second reading:
+The power figure holds the analog part on VDDA and the shifter inputs and comparator output on VDDD (6 nW). The controller core is not in it yet.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| level_shift_hardest, ss_cold with VDDA 3.6 V | 20 ns | | 1.55 ns | |
-| level_shift_delay | 20 ns | 1.13 ns | 1.50 ns | 1.09 ns |
-| comparator_delay, mean at the normal slope | 50 ns | 27.6 ns | 34.1 ns | 24.7 ns |
-| bias_startup_slow, 10 ms supply ramp | 10 us | 0 | 0 | 0 |
-| bias_startup_zero, from a forced zero-current state | 10 us | 0.30 us | 0.48 us | 0.20 us |
-| reset_residue, start level after a clipped half less that after a short one | +/- 0.2 mV | 0.0009 mV | 0.0012 mV | 0.0020 mV |
-| bottom_plate_low, during discharge | at least -100 mV | -35 mV | -26 mV | -52 mV |
-| zero_input_clip, clip_low when converting 0 V | 0 | 0 | 0 | 0 |
+The project adds rows of its own, from the design review:
 
-A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The verdict of that run was SIGNOFF OPEN, with every failing item on the pending list (the model and the controller's flow are not built). `signoff/pending` lists everything that is still open.
+| Row | Limit | Source | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| test_unit_ratio, I_test / (8 I_normal) - 1, mean +/- 3 sigma of 30 samples | +/- 1% | schematic ramp path | -0.68 to 0.74% | | |
+| comparator_delay, mean lag behind the static trip at the normal slope | 50 ns | extracted comparator and swap network | 29.5 ns | 45.7 ns | 22.9 ns |
+| residual_offset_nominal, slow ramp, no mismatch | +/- 1.5 mV | extracted comparator and swap network | 0.034 mV | 0.223 mV | 0.018 mV |
+| zero_input_clip, clip_low of a test-mode 0 V conversion | 0 | whole converter, drawn cells extracted | 0 | 0 | 0 |
+| zero_input_clip_normal, clip_low of a normal-mode 0 V conversion | 0 | whole converter, drawn cells extracted | 0 (code 6) | 0 (code 10) | 0 (code 3) |
+| full_scale_clip, clip_high of a normal-mode 1.2 V conversion | 0 | whole converter, drawn cells extracted | 0 | 0 | 0 |
+| fs_counts, normal-mode counts from 0 to 1.2 V | at least 1024 | whole converter, drawn cells extracted | 1028 | 1234.5 | 848 (listed) |
+| level_shift_hardest, ss_cold with VDDA 3.6 V | 20 ns | schematic shifter, extracted swap network as load | | 1.54 ns | |
+| level_shift_delay | 20 ns | schematic shifter, extracted swap network as load | 1.12 ns | 1.49 ns | 1.09 ns |
+| bias_startup_slow, 10 ms supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0 | 0 | 0 |
+| bias_startup_zero, from a forced zero-current state | 10 us | schematic bias_gen, extracted comparator as load | 0.29 us | 0.48 us | 0.20 us |
+| reset_residue, start level after a clipped half less that after a short one | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | 0 | 0 | 0 |
+| reset_residue_slow_hot, the same at ss_cold with the temperature at 110 C | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | | 0.00013 mV | |
+| bottom_plate_low, during discharge | at least -100 mV | analog top, schematic ramp path, drawn cells extracted | -33.1 mV | -26.3 mV | -43.8 mV |
+
+A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The verdict of that run was SIGNOFF OPEN, with every failing item on the pending list: the model rows, the controller's bench and flow, and fs_counts, which waits for a slope trim because the locked test-mode code fixes the nominal slope. `signoff/pending` lists everything that is still open.
+
+The two drawn cells have configurations of kind analog of their own, and both end in SIGNOFF PASS on commit b6e163e:
+
+| Configuration | DRC, LVS | Area | Wiring | Own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| `signoff/comparator.toml` | clean, match | 3154.5 um2 | 102.0 fF | comparator_lag, at most 50 ns | 27.1 ns | 38.1 ns | 25.9 ns |
+| `signoff/swap_network.toml` | clean, match | 39.4 um2 | 6.1 fF | swap_ron, at most 8 kOhm | 4.08 kOhm | 4.54 kOhm | 4.33 kOhm |
+
+comparator_lag is the comparator alone with an ideal 5 uA bias, so it reads lower than comparator_delay, which runs it with the swap network, the level shifter and the bias generator. The planted layout fault (one input-pair finger on the wrong device) is caught by LVS.
+
+![Comparator layout](doc/layout_comparator.png)
+![Swap network layout](doc/layout_swap_network.png)
+
+The two pictures are made from the built GDS by `make plots` (scripts/plot_layout.py).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, compiles the controller for ngspice's d_cosim, and runs one test-mode conversion of the whole converter at the typical corner, printing its counts and code |
-| `make test` | the above, the project's pytest cases, `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
+| `make` | netlists the schematics, draws the comparator and the swap network with Magic, compiles the controller for ngspice's d_cosim, and runs one test-mode conversion of the whole converter at the typical corner, printing its counts and code |
+| `make layout` | the two layouts alone, as .mag and .gds in `build/layout` |
+| `make test` | the build, the project's pytest cases, `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
+| `make crossings` | each block's shortest bench at six range crossings that the sign-off corners leave out (outside CI, results in doc/design_notes.rst) |
+| `make plots` | the layout pictures under `doc/` |
 
-`.ci/run` installs what the build needs and calls `make test`. On commit d48d242 it took 126 s of wall time on an 8-core machine.
+`.ci/run` installs what the build needs and calls `make test`.
 
 ## Sign-off
 
@@ -70,9 +95,12 @@ The project needs `signoff`, the group's sign-off tool, on the PATH (it is insta
 | Folder | Contents |
 |---|---|
 | `xschem/` | the seven leaf cells as xschem schematics and symbols |
+| `layout/` | Magic Tcl scripts of the comparator and the swap network |
 | `spice/` | `ramp_adc.spice`, the analog top above the leaf cells |
 | `rtl/` | `adc_ctrl.sv`, the controller, and `adc_ctrl_cosim.sv`, its wrapper for d_cosim |
 | `benches/` | ngspice testbenches, one for each row |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the range-crossing runs |
+| `scripts/` | the layout picture script |
 | `tests/` | pytest cases, the controller's own Icarus testbench, and planted faults |
 | `doc/` | design review table and design notes |
