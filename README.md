@@ -84,7 +84,7 @@ The two pictures are made from the built GDS by `make plots` (scripts/plot_layou
 | `make crossings` | each block's shortest bench at six range crossings that the sign-off corners leave out (outside CI, results in doc/design_notes.rst) |
 | `make plots` | the layout pictures under `doc/` |
 
-`.ci/run` installs what the build needs and calls `make test`.
+`.ci/run` installs what the build needs and calls `make test`. On commit 66f2dae, from a clean clone with an empty HOME, it took 674 s of wall time on an 8-core machine and ended with SIGNOFF PASS for the comparator and the swap network and SIGNOFF OPEN for ramp_adc.
 
 ## Sign-off
 
