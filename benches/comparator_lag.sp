@@ -2,6 +2,7 @@
 
 .param start = 0.5
 .param slope = 23.4e3
+.csparam slope = {slope}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
@@ -69,7 +70,7 @@ if ramp_trip < 0
   echo "error: COMP does not rise on the ramp"
   quit 1
 end
-let lag_ns = (ramp_trip - $trip) / 23.4e3 * 1e9
+let lag_ns = (ramp_trip - $trip) / slope * 1e9
 echo "lag_ns = $&lag_ns"
 .endc
 

@@ -42,9 +42,9 @@ xrvin vin_src vin 0 rppd w=1u l=3.6u b=0 m=1
 * 20 pF as in use, and the RC lag does not matter because trips are read on the
 * node itself.
 vramp ramp_src 0 dc {vin_level} pwl(
-+ 0 {vin_level - 0.015} 2u {vin_level - 0.015} 62u {vin_level + 0.015}
-+ 63u {vin_level + 0.015} 64u {vin_level - 0.015} 66u {vin_level - 0.015} 126u {vin_level + 0.015}
-+ 127u {vin_level + 0.015} 128u {low_fast}
++ 0 {vin_level - span_slow / 2} 2u {vin_level - span_slow / 2} 62u {vin_level + span_slow / 2}
++ 63u {vin_level + span_slow / 2} 64u {vin_level - span_slow / 2} 66u {vin_level - span_slow / 2} 126u {vin_level + span_slow / 2}
++ 127u {vin_level + span_slow / 2} 128u {low_fast}
 + {t_normal_a} {low_fast} {t_normal_a + time_normal} {high_fast}
 + {t_normal_a + time_normal + 1u} {high_fast} {t_normal_a + time_normal + 2u} {low_fast}
 + {t_normal_b} {low_fast} {t_normal_b + time_normal} {high_fast}
