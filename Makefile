@@ -46,13 +46,18 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
-# Layout pictures for the documents, committed with this rule as their generator
+# Pictures for the documents, committed with this rule as their generator: the
+# layouts, and the datasheet curves from the last signoff run of ramp_adc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PLOT_VENV := $(BUILD)/venv
 
 plots: layout
 	for cell in $(LAYOUTS); do \
 		$(KLAYOUT_PYTHON) scripts/plot_layout.py $(BUILD)/layout/$$cell.gds doc/layout_$$cell.png --width 600 || exit 1; \
 	done
+	test -x $(PLOT_VENV)/bin/python || python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -c 'import matplotlib' 2>/dev/null || $(PLOT_VENV)/bin/pip install -q matplotlib
+	$(PLOT_VENV)/bin/python scripts/plot_datasheet.py $(BUILD)/signoff/ramp_adc doc
 
 # Shortest bench of each block at the range crossings, outside CI
 CROSSING_BENCHES := bias_startup vi_loop ramp_current ramp_reset swap_offset comparator_noise level_shift

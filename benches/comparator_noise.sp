@@ -49,6 +49,9 @@ set gain = $&gain_lf
 * whose pole sits near 20 MHz. The later stages only narrow it, which makes this
 * an upper estimate for one decision.
 noise v(xcmp.p1, xcmp.n1) vvin dec 20 1k 10G 1000
+setplot noise1
+let input_density = onoise_spectrum / $gain
+wrdata comparator_noise_density input_density
 setplot noise2
 let vn = onoise_total / $gain * 1e6
 

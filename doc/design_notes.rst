@@ -150,6 +150,27 @@ Switch noise on the extracted swap network
 ngspice noise listing
    The per-device noise totals that ngspice lists were wrong for these models (4 mV against 64 uV integrated from the named output), so ``comparator_noise`` integrates only the named output and the named components that it prints.
 
+Real-number model
+-----------------
+
+RAMP capacitance from .ac points
+   The first ``model`` deck read C(V) from an .ac analysis at 100 kHz at each RAMP level. ngspice solves the operating point afresh for every .ac, with gmin stepping on the whole ramp path, so each point took about 0.8 s and 900 points took 12 minutes at tt. The deck now ramps RAMP at 1 V/us and takes C(V) as the source current less the DC ramp current, divided by the rate. At tt both ways agree within 1 fF (20.209 pF at 0 V, 20.205 pF at 0.4 V, 20.236 pF at the trip), and the ramped way takes 37 s for both swap states.
+
+Settling at the start of each rise
+   The first 30 mV of each rise read 13.8 and 20.55 pF, because the mirror's internal nodes settle after the corner of the drive. The rises start at -0.1 V and are read from -0.04 V.
+
+String tests in ngspice loops
+   ``if $mode eq test`` inside ``foreach mode normal test`` was never true, so the first deck measured normal-mode current twice and labelled one copy test mode. The loops now run over numbers and test them with ``=``.
+
+Capacitance near the trip
+   C(V) is flat to 5 fF far below the trip, and rises by about 30 fF within 0.2 V of VIN, where the comparator's input pair nears balance. Every conversion crosses that rise at its own end, so it shifts the codes by the same amount, except below about 0.2 V, where the ramp starts inside it. That gives the model's INL its bow of about 0.2 LSB at the bottom of the range at tt.
+
+DNL resolution of the sweep
+   With 8 input steps to an LSB the model's DNL read 0.38 LSB at tt. Looking at the codes one by one showed it was the sweep's own resolution (each transition is placed to within one step) plus the model's noise. At 16 steps it reads 0.26 LSB. Sweeps of the model take about 85 s for the 16,385 conversions of one corner.
+
+A planted fault that the mirror shrugs off
+   The first candidate for the planted ramp-path fault was the normal unit's cascode gate on a wrong bias. In ``ramp_current`` at tt with that gate on VSSA, on the mirror gate or on RUN_B, the current varied by 0.0005%, 0.004% and 0.0005% over 0.05 to 1.2 V. The two 7u/10u devices in series hold the current on their own, so the INL did not move. The planted fault is now the reset switch placed from the thin-oxide symbol. In ``ramp_current`` that gave 0.0656% at tt and 5.35% at ff_hot.
+
 Controller and d_cosim
 ----------------------
 

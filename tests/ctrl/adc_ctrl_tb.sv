@@ -1,4 +1,4 @@
-// Self-checking testbench of adc_ctrl around a behavioural ramp and comparator
+// Self-checking testbench of adc_ctrl around the real-number model of the analog part
 
 `timescale 1ns / 1ps
 
@@ -9,6 +9,14 @@ module adc_ctrl_tb;
     localparam int ZERO_TEST = 3;
     localparam int SEED = 12345;
 
+    // The ideal tables of tests/cases/ctrl: RAMP moves 1.171875 mV a clock in
+    // normal mode and eight times that in test mode, from -20 mV, with a lag of
+    // 0.6 clocks.
+    localparam real STEP_NORMAL = 1.2 / 1024;
+    localparam real STEP_TEST = 8 * STEP_NORMAL;
+    localparam real RAMP_START = -0.02;
+    localparam real LAG_CLOCKS = 0.6;
+
     logic        clk = 1'b0;
     logic        rst_n;
     logic        start = 1'b0;
@@ -17,6 +25,8 @@ module adc_ctrl_tb;
     logic        swap, ramp_rst, ped_en, ramp_en, test_en, busy, done;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
+    real         vin = 0.6;
+    real         vref = 1.2;
 
     int failures = 0;
     int reset_unknowns = 0;
@@ -24,34 +34,36 @@ module adc_ctrl_tb;
 
     adc_ctrl #(.ZERO_NORMAL(ZERO_NORMAL), .ZERO_TEST(ZERO_TEST)) dut (.*);
 
+    ramp_adc_model analog (
+        .vin     (vin),
+        .vref    (vref),
+        .swap    (swap),
+        .ramp_rst(ramp_rst),
+        .ped_en  (ped_en),
+        .ramp_en (ramp_en),
+        .test    (test_en),
+        .comp    (comp)
+    );
+
     always #(PERIOD / 2) clk = ~clk;
 
-    // Behavioural ramp and comparator. trip_a and trip_b are the times in clocks
-    // from ramp release to the comparator edge in each half. A negative value
-    // means the comparator is already tripped when the pedestal is removed, as for
-    // an input below the ramp start.
-    real trip_a, trip_b;
-    logic ramp_above = 1'b0;
+    // Each case is given as the trip times of the two halves, in clocks from ramp
+    // release. A negative time means the comparator is already tripped when the
+    // pedestal is removed, as for an input below the ramp start. The input and
+    // the offset of the two swap states follow from the ideal ramp.
+    task automatic set_trips(input real trip_a, input real trip_b, input logic mode);
+        real step, level_a, level_b;
+        step = mode ? STEP_TEST : STEP_NORMAL;
+        level_a = RAMP_START + (trip_a - LAG_CLOCKS) * step;
+        level_b = RAMP_START + (trip_b - LAG_CLOCKS) * step;
+        vin = (level_a + level_b) / 2;
+        analog.offset_value[0][0] = (level_a - level_b) / 2;
+        analog.offset_value[1][0] = (level_b - level_a) / 2;
+    endtask
 
-    assign comp = ramp_above ^ swap;
-
-    always @(negedge ped_en) begin
-        if ((swap ? trip_b : trip_a) < 0.0) ramp_above = 1'b1;
-    end
-
-    always @(posedge ramp_en) begin : ramp_run
-        real trip;
-        trip = swap ? trip_b : trip_a;
-        if (trip >= 0.0) begin
-            #(trip * PERIOD);
-            ramp_above = 1'b1;
-        end
-    end
-
-    always @(posedge ramp_rst) begin
-        disable ramp_run;
-        ramp_above = 1'b0;
-    end
+    function automatic real trip_of(input real level, input logic mode);
+        return (level - RAMP_START) / (mode ? STEP_TEST : STEP_NORMAL) + LAG_CLOCKS;
+    endfunction
 
     // Sequence timing
     realtime half_start, ped_rise, ped_fall, reset_fall, release_time;
@@ -117,8 +129,7 @@ module adc_ctrl_tb;
         int expect_a, expect_b, expect_code, window, zero, cycles;
         logic low_a, high_a, low_b, high_b, low_code;
 
-        trip_a = first;
-        trip_b = second;
+        set_trips(first, second, mode);
         test_mode = mode;
         window = mode ? 192 : 1536;
         zero = mode ? ZERO_TEST : ZERO_NORMAL;
@@ -161,6 +172,10 @@ module adc_ctrl_tb;
         if (busy) fail("a start while busy began another conversion");
         if (count_a != expect_a || count_b != expect_b || code != expect_code)
             fail("results changed while idle");
+    endtask
+
+    task automatic convert_volts(input real level, input real offset, input logic mode);
+        convert(trip_of(level + offset, mode), trip_of(level - offset, mode), mode);
     endtask
 
     function automatic real uniform(input real low, input real high);
@@ -211,9 +226,14 @@ module adc_ctrl_tb;
             convert(input_clocks + offset, input_clocks - offset, 1'b1);
         end
 
+        // Zero and full scale in volts, both modes
+        convert_volts(0.0, 0.002, 1'b0);
+        convert_volts(1.2, -0.003, 1'b0);
+        convert_volts(0.0, -0.004, 1'b1);
+        convert_volts(1.2, 0.004, 1'b1);
+
         // Reset in the middle of a conversion
-        trip_a = 300.2;
-        trip_b = 300.2;
+        set_trips(300.2, 300.2, 1'b0);
         test_mode = 1'b0;
         @(negedge clk) start = 1'b1;
         @(negedge clk) start = 1'b0;

@@ -1,17 +1,19 @@
-"""Runs the controller's Icarus testbench and reads its failure counts."""
+"""Runs the controller's testbench and reset test through the ctrl_bench command."""
 
+import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCES = [ROOT / "rtl" / "adc_ctrl.sv", Path(__file__).with_name("adc_ctrl_tb.sv")]
 
 
 def run_bench(folder):
-    binary = folder / "adc_ctrl_tb.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
+    done = subprocess.run([sys.executable, str(ROOT / "benches/ctrl_bench.py")], cwd=ROOT,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
     return done.stdout
 
 
@@ -25,3 +27,4 @@ def test_controller_bench(tmp_path):
     text = run_bench(tmp_path)
     assert figure(text, "failures") == 0, text
     assert figure(text, "reset_unknowns") == 0, text
+

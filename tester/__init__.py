@@ -1,0 +1,1 @@
+"""Production tester procedure and INL/DNL measurement of ramp_adc."""

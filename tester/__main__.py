@@ -1,0 +1,5 @@
+import sys
+
+from tester.procedure import main
+
+sys.exit(main())
