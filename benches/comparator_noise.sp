@@ -49,9 +49,6 @@ set gain = $&gain_lf
 * whose pole sits near 20 MHz. The later stages only narrow it, which makes this
 * an upper estimate for one decision.
 noise v(xcmp.p1, xcmp.n1) vvin dec 20 1k 10G 1000
-setplot noise1
-let input_density = onoise_spectrum / $gain
-wrdata comparator_noise_density input_density
 setplot noise2
 let vn = onoise_total / $gain * 1e6
 
@@ -62,6 +59,13 @@ let vn = onoise_total / $gain * 1e6
 let resistor = "onoise_total_n.xrvin.nr1_body thermal noise" / $gain * 1e6
 echo "vn_uv = $&vn"
 echo "vin_resistor_uv = $&resistor"
+
+* Input-referred density for the datasheet. With a summary interval ngspice keeps
+* only one point of the spectrum, so the analysis runs once more without one.
+noise v(xcmp.p1, xcmp.n1) vvin dec 20 1k 10G
+setplot noise3
+let input_density = onoise_spectrum / $gain
+wrdata comparator_noise_density input_density
 .endc
 
 .end

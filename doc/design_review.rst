@@ -16,12 +16,12 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - Swapping cancels the static offset but not the mean decision delay. Both halves ramp upwards, so at the normal slope a 40 to 135 ns delay moves the average trip by 0.8 to 3.2 mV, beyond the 1.5 mV residual limit.
      - serious
      - Residual offset is measured on a slow ramp (0.5 mV/us). The comparator's mean delay at the normal slope is held to 50 ns and printed. The delay appears in the code as a fixed offset that the zero constant removes.
-     - ``residual_offset`` (30 fixed-seed samples at tt), ``comparator_delay`` (own row, every corner). The model's use of the delay tables is not built yet.
+     - ``residual_offset`` (30 fixed-seed samples at tt), ``comparator_delay`` (own row, every corner). The ``model`` bench reads the lag of each swap state against common mode and slope at every corner, and ``model_inl`` uses it.
    * - R2
      - Near 0 V one half always clipped. RAMP was reset to VSSA, so with a few millivolts of raw offset one half read tripped at release and the code followed (VIN + Vos)/2, giving DNL of +1 LSB and INL up to 2.5 LSB at the low end.
      - serious
      - RAMP starts about 20 mV below ground. During reset the capacitor's bottom plate is taken to VPED and it returns to VSSA before the ramp is released. The controller subtracts a zero constant for each mode and saturates the code at zero.
-     - ``adc_test`` converts 0 V and prints both half counts and the clip flags (own row ``zero_input_clip``), and ``ramp_reset`` prints the start level (about -20 mV). ``model_inl`` and ``model_dnl`` with the 3-sigma offset are not built yet.
+     - ``adc_test`` converts 0 V and prints both half counts and the clip flags (own row ``zero_input_clip``), and ``ramp_reset`` prints the start level (about -20 mV). ``model_inl`` and ``model_dnl`` at every corner are the worst of the nominal offset and raw offsets of +7.5 and -7.5 mV, which cover the 3-sigma raw offset.
    * - R3
      - The level shifter's hardest case is slow silicon at -20 C with VDDA 3.6 V and VDDD 1.08 V, where the latch PMOS is strongest against the weakest pull-down. No locked corner has that crossing, and a dead shifter stops the whole converter.
      - serious
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - A model with scalar slope, delay, offset and noise has zero INL whatever the transistors do.
      - serious (verification)
      - The model takes tables from block runs at the corner.
-     - Not built yet: ``model_inl`` and the circuit fault that must move a model figure are pending.
+     - ``model_inl`` at every corner, and the planted circuit fault (the reset switch on the thin-oxide device), which takes ``model_inl`` to 5.75 LSB at ff_hot in the faults check of the CI run of commit 000d211.
    * - R7
      - Power left out the controller core.
      - minor
@@ -98,7 +98,7 @@ The first cut was read again at netlist level against the requirement and its ow
      - Test mode did not predict the normal slope. I_test / (8 I_normal) had sigma 0.71% in 30 samples at tt, with the mirror input and the test units each sharing one mismatch draw.
      - serious
      - Every mirror unit is its own instance, sized for the ratio. The tester calibrates gain and zero from two normal-mode conversions and uses test mode as a screen.
-     - ``test_unit_ratio`` (30 fixed-seed samples at tt, mean +/- 3 sigma). The tester procedure is not built yet.
+     - ``test_unit_ratio`` (30 fixed-seed samples at tt, mean +/- 3 sigma), and the tester procedure's cases (``tests/test_tester.py``), among them a slope error of two and a normal slope that disagrees with eight times the test slope.
    * - R15
      - Fewer than 1024 codes at fast corners. The nominal slope is fixed by the test-mode code at 0.5 V, so 1.2 V takes about 848 counts at ff_hot.
      - serious (resolution)

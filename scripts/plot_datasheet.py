@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from tester.linearity import measure, read_sweep  # noqa: E402
+from tester.linearity import measure  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -41,8 +41,8 @@ def linearity(spec, out):
     transfer.set_title("Normal-mode transfer, model, nominal offset")
 
     for name, style in (("nominal", "-"), ("plus", ":"), ("minus", "--")):
-        inputs, codes = read_sweep(need(spec / "model" / "tt" / f"sweep_{name}.txt"))
-        result = measure(inputs, codes)
+        rows = columns(need(spec / "model" / "tt" / f"sweep_{name}.txt"), 6)
+        result = measure([row[0] for row in rows], [int(row[1]) for row in rows])
         keys = sorted(result.inl)
         inl.plot(keys, [result.inl[k] for k in keys], style, linewidth=0.7, label=f"{name} offset")
         if name == "nominal":
@@ -92,11 +92,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the run's folder, for example build/signoff/ramp_adc")
     parser.add_argument("out", type=Path)
+    parser.add_argument("--noise-run", type=Path, help="another run's folder for the noise density")
     arguments = parser.parse_args()
     spec = arguments.run / "spec"
     linearity(spec, arguments.out)
     ramp_current(spec, arguments.out)
-    comparator_noise(spec, arguments.out)
+    comparator_noise((arguments.noise_run or arguments.run) / "spec", arguments.out)
 
 
 if __name__ == "__main__":

@@ -19,7 +19,7 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit b6e163e, at the corners named in each column. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit 000d211, the clean-clone CI run of that commit, at the corners named in each column. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -34,8 +34,14 @@ Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (co
 | loop_pm_test | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
 | bias_startup, 10 us supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0.42 us | 0.45 us | 0.38 us |
 | power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted | 0.306 mW | | |
-| model_inl, model_dnl, model_agreement | 1 LSB, 0.5 LSB, 2 codes | not built | | | |
-| ctrl_bench, ctrl_reset, ctrl_setup_slack, ctrl_hold_slack, ctrl_route | | not built | | | |
+| model_inl, worst of the nominal offset and raw offsets of +/- 7.5 mV | 1 LSB | model, tables from the same corner | 0.33 LSB | 0.30 LSB | 0.56 LSB |
+| model_inl_stretch | 0.5 LSB (stretch) | model | met | met | missed (listed) |
+| model_dnl, the same three runs | 0.5 LSB | model | 0.26 LSB | 0.32 LSB | 0.22 LSB |
+| model_agreement, test-mode code at 0.5 V, model less transistors | 2 codes | model and whole converter | 0 | 0 | 0 |
+| ctrl_bench, failed checks of the controller testbench around the model | 0 | RTL in Icarus, ideal tables | 0 | | |
+| ctrl_reset, unknown controller outputs after reset | 0 | RTL in Icarus | 0 | | |
+| ctrl_setup_slack, ctrl_hold_slack, slow and fast Liberty corners, 5% derate | at least 0 ns | stock ORFS flow, routed | 4.71 ns, 0.12 ns | | |
+| ctrl_route, detailed-route violations | 0 | stock ORFS flow | 0 | | |
 
 The power figure holds the analog part on VDDA and the shifter inputs and comparator output on VDDD (6 nW). The controller core is not in it yet.
 
@@ -58,9 +64,9 @@ The project adds rows of its own, from the design review:
 | reset_residue_slow_hot, the same at ss_cold with the temperature at 110 C | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | | 0.00013 mV | |
 | bottom_plate_low, during discharge | at least -100 mV | analog top, schematic ramp path, drawn cells extracted | -33.1 mV | -26.3 mV | -43.8 mV |
 
-A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The verdict of that run was SIGNOFF OPEN, with every failing item on the pending list: the model rows, the controller's bench and flow, and fs_counts, which waits for a slope trim because the locked test-mode code fixes the nominal slope. `signoff/pending` lists everything that is still open.
+A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The verdict of that run was SIGNOFF OPEN, and the one failing item, fs_counts, is on the pending list. It waits for a slope trim, because the locked test-mode code fixes the nominal slope. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, modes, timing, linearity and the tester's accuracies. `signoff/pending` lists everything that is still open.
 
-The two drawn cells have configurations of kind analog of their own, and both end in SIGNOFF PASS on commit b6e163e:
+The two drawn cells have configurations of kind analog of their own, and both ended in SIGNOFF PASS on commit b6e163e and again in the CI run of 000d211:
 
 | Configuration | DRC, LVS | Area | Wiring | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -74,6 +80,15 @@ comparator_lag is the comparator alone with an ideal 5 uA bias, so it reads lowe
 
 The two pictures are made from the built GDS by `make plots` (scripts/plot_layout.py).
 
+Four planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the CI run of 000d211:
+
+| Fault | Row that must fail | Seen |
+|---|---|---|
+| Miller capacitor of vi_opamp ten times too small | loop_pm_normal | 39.9 deg at ff_hot |
+| Reset switch placed from the thin-oxide symbol | model_inl | 5.75 LSB at ff_hot |
+| One input-pair finger of the comparator layout on the wrong device | LVS of signoff/comparator.toml | input pair 30 and 50 um wide against 40 um |
+| Controller reads the comparator without the XOR with swap | ctrl_bench | 276 failed checks |
+
 ## Commands
 
 | Command | What it does |
@@ -82,9 +97,10 @@ The two pictures are made from the built GDS by `make plots` (scripts/plot_layou
 | `make layout` | the two layouts alone, as .mag and .gds in `build/layout` |
 | `make test` | the build, the project's pytest cases, `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
 | `make crossings` | each block's shortest bench at six range crossings that the sign-off corners leave out (outside CI, results in doc/design_notes.rst) |
-| `make plots` | the layout pictures under `doc/` |
+| `make plots` | the layout pictures and the datasheet curves under `doc/`, the curves from the last `signoff run` of ramp_adc |
+| `python3 -m tester RECORD OUTPUT` | the production tester's screen and calibration of one part (`tester/README.rst`) |
 
-`.ci/run` installs what the build needs and calls `make test`. On commit 66f2dae, from a clean clone with an empty HOME, it took 674 s of wall time on an 8-core machine and ended with SIGNOFF PASS for the comparator and the swap network and SIGNOFF OPEN for ramp_adc.
+`.ci/run` installs what the build needs and calls `make test`. On commit 000d211, from a clean clone with an empty HOME, it took 1115 s of wall time on an 8-core machine and ended with SIGNOFF PASS for the comparator and the swap network and SIGNOFF OPEN for ramp_adc.
 
 ## Sign-off
 
@@ -101,6 +117,9 @@ The project needs `signoff`, the group's sign-off tool, on the PATH (it is insta
 | `benches/` | ngspice testbenches, one for each row |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the range-crossing runs |
-| `scripts/` | the layout picture script |
-| `tests/` | pytest cases, the controller's own Icarus testbench, and planted faults |
-| `doc/` | design review table and design notes |
+| `scripts/` | the plot scripts for the documents |
+| `model/` | the real-number model `ramp_adc_model.sv`, its sweep testbench, and the `model` bench that characterises the blocks and runs it |
+| `tester/` | the production tester's procedure and the INL/DNL code |
+| `flow/` | the controller through the stock OpenROAD flow (`ctrl_flow`) |
+| `tests/` | pytest cases and their inputs in `tests/cases/`, the controller's Icarus testbench and reset test, and planted faults |
+| `doc/` | datasheet, design review table and design notes |
