@@ -354,4 +354,4 @@ Plots
 
 .. image:: layout_swap_network.png
 
-The curves are made by ``make plots`` (``scripts/plot_datasheet.py``) from the run folders of the sign-off run named above, and the layouts from the built GDS (``scripts/plot_layout.py``).
+The linearity and ramp-current curves are made by ``scripts/plot_datasheet.py`` from the run folders of the sign-off run named above. ``comparator_noise`` only writes its density since commit 8976605, so that curve comes from ``signoff sim signoff/ramp_adc.toml comparator_noise`` at the three corners on the bench of that commit, which gave the same rms figures as the table. The layouts come from the built GDS (``scripts/plot_layout.py``). ``make plots`` redraws all of them from the last ``signoff run``.
