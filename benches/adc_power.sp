@@ -1,4 +1,4 @@
-* adc_power: supply power over one normal-mode conversion at 0.6 V, controller in d_cosim
+* adc_power converter: supply power over one normal-mode conversion at 0.6 V, controller in d_cosim
 
 .include $ROOT/spice/ramp_adc.spice
 .include $ROOT/benches/adc_harness.spice
@@ -16,7 +16,7 @@ xharness vdda vddd vin_src start test_mode
 
 .control
 set num_threads=1
-save vdda vddd busy done code_out vdda#branch vddd#branch
+save vdda vddd busy done code_out count_a count_b vdda#branch vddd#branch
 tran 10n 80u
 
 meas tran t_busy when v(busy)=0.5 rise=1 from=10u to=11u
@@ -25,13 +25,19 @@ meas tran i_vdda avg i(vdda) from=$&t_busy to=$&t_done
 meas tran i_vddd avg i(vddd) from=$&t_busy to=$&t_done
 let read_time = t_done + 150n
 meas tran code find v(code_out) at=$&read_time
+meas tran count_a_end find v(count_a) at=$&read_time
+meas tran count_b_end find v(count_b) at=$&read_time
+
+* Each half counts for its count plus the clock that ends it
+let conversion_clocks = (t_done - t_busy) / 50n
+let counting_clocks = count_a_end + count_b_end + 2
 
 let vdda_power = -i_vdda * v(vdda)[0] * 1e3
 let vddd_power = -i_vddd * v(vddd)[0] * 1e3
-let power = vdda_power + vddd_power
 echo "vdda_mw = $&vdda_power"
 echo "vddd_mw = $&vddd_power"
-echo "power_mw = $&power"
+echo "conversion_clocks = $&conversion_clocks"
+echo "counting_clocks = $&counting_clocks"
 .endc
 
 .end

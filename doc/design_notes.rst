@@ -171,6 +171,18 @@ DNL resolution of the sweep
 A planted fault that the mirror shrugs off
    The first candidate for the planted ramp-path fault was the normal unit's cascode gate on a wrong bias. In ``ramp_current`` at tt with that gate on VSSA, on the mirror gate or on RUN_B, the current varied by 0.0005%, 0.004% and 0.0005% over 0.05 to 1.2 V. The two 7u/10u devices in series hold the current on their own, so the INL did not move. The planted fault is now the reset switch placed from the thin-oxide symbol. In ``ramp_current`` that gave 0.0656% at tt and 5.35% at ff_hot.
 
+Controller core on transistors
+------------------------------
+
+A whole-window core run took half an hour
+   The first command version of ``adc_power`` ran the synthesised core (358 cells, 78 flops, about 4500 transistors) on the kit's standard-cell SPICE from reset through 41 preparation and 64 counting clocks in one ngspice run. At tt that run took 25.5 of the bench's 29 min 20 s. ngspice's run statistics for 0.6 us of it gave 5315 iterations at about 32 ms of device loading each, 4.3 iterations per time point: the PSP devices' evaluation is the cost, not the matrix. The bench now splits the 41 preparation clocks and the first 16 counting clocks into four segments of whole clocks, run side by side with the converter run, one ngspice thread each. Only the first segment starts from reset. Each later one starts at a whole 50 ns, where the clock is low and every flop's slave latch holds, with ``.ic`` on each flop's slave node (``net5`` of sg13g2_dfrbpq_1) from a gate-level Icarus run of the same netlist. Every segment must end in that run's state, flop by flop. In ``signoff sim signoff/ramp_adc.toml adc_power --corner tt`` the bench took 264 s of wall time and gave a core power of 0.0607 mW, against 0.0610 mW from the whole-window run.
+
+Window ends of an average measure
+   ngspice 45's ``meas ... avg`` starts at the first time point inside its window and stops at the last one, and divides by that span, so each end can lose up to one 10 ns step. Over a 700 ns segment whose ends fall in the quiet part of a clock, that can raise the mean by up to about 3% (two 10 ns steps in 700 ns). The segments measure the core supply's charge with ``integ``, which interpolates both ends, and the bench divides by the window's length.
+
+Tolerance of the core runs
+   The core segments run at reltol 1e-3 with KLU. Over six counting clocks at tt that read the core's supply charge 0.9% below a run at 1e-4, in 123 s against 221 s (two ngspice runs of the segment of clocks 41 to 46 at tt, outside signoff). Without the Liberty's wire-load capacitance on each net, the first core runs stopped on clock edges with a time step too small.
+
 Controller and d_cosim
 ----------------------
 
