@@ -97,7 +97,7 @@ def shifted_pwl(events, begin, vdig):
 def segment_text(first, last, state, end_state, vdig):
     """segment.spice of one segment: inputs, flop state at its start, run and measures."""
     begin = segment_start(first)
-    stop = window_start(last) + 2.5
+    stop = window_start(last) + 2.5   # a little past the last window, for its end
     rst_events = [(RESET_END, 1)]
     start_events = [(START[0], 1), (START[1], 0)]
     delay = (FIRST_EDGE - begin) % PERIOD - 0.5
@@ -144,7 +144,7 @@ def gate_bench(flops, times):
     return "\n".join(lines)
 
 
-def gate_states(root, run_dir, flops, times, kit):
+def gate_states(run_dir, flops, times, kit):
     bench = run_dir / "core_state_tb.sv"
     bench.write_text(gate_bench(flops, times))
     log_path = run_dir / "core_state.log"
@@ -295,7 +295,7 @@ def main():
     check_instance(root / "benches/adc_power_core.sp", ports)
     boundaries = sorted({first for first, _ in SEGMENTS if first > 0} | {last for _, last in SEGMENTS})
     times = [segment_start(clock) for clock in boundaries]
-    states, ports = gate_states(root, run_dir, flops, times, kit)
+    states, ports = gate_states(run_dir, flops, times, kit)
     # The gate netlist must run the RTL's sequence: busy from the start edge, the ramp
     # released by the edge that ends the 41 preparation clocks
     release_edge = START_EDGE + PREPARE_CLOCKS * PERIOD

@@ -114,7 +114,7 @@ The code carries an offset of a few LSB at 0 V (6 at tt, 3 at ff_hot, 10 at ss_c
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` on commit 000d211, in the clean-clone CI run of that commit. The corners are tt (27 C, VDDA 3.3 V, VDDD 1.2 V), ss_cold (-20 C, 3.0 V, 1.08 V, wcs passives) and ff_hot (110 C, 3.6 V, 1.32 V, bcs passives). Wherever a bench holds the comparator or the swap network they are simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic with estimated wire loads. Model figures come from the real-number model with tables taken from those netlists at the same corner. A blank cell was not run at that corner, and the test-mode code is only judged at tt.
+The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` on commit 000d211, in the clean-clone CI run of that commit, except the power figure, which comes from the clean-clone CI run of commit b1c0c1a. The corners are tt (27 C, VDDA 3.3 V, VDDD 1.2 V), ss_cold (-20 C, 3.0 V, 1.08 V, wcs passives) and ff_hot (110 C, 3.6 V, 1.32 V, bcs passives). Wherever a bench holds the comparator or the swap network they are simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic with estimated wire loads. Model figures come from the real-number model with tables taken from those netlists at the same corner. A blank cell was not run at that corner, and the test-mode code is only judged at tt.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +187,8 @@ The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` on 
      - 0.38 us
    * - Power in normal mode at 0.6 V, VDDA and VDDD
      - 0.8 mW (tt)
-     - whole converter, controller core not included
-     - 0.306 mW
+     - whole converter; controller core on the kit's standard-cell SPICE
+     - 0.367 mW
      - 
      - 
    * - Normal-mode INL, worst of nominal and +/- 7.5 mV offset
@@ -239,6 +239,8 @@ The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` on 
      - 1.12 ns
      - 1.49 ns
      - 1.09 ns
+
+The power figure is the sum of three parts at tt. VDDA draws 0.306 mW and the VDDD interface (the level shifters' inputs and COMP) 6 nW, both averaged over one whole normal-mode conversion of 0.6 V with the controller in d_cosim. The controller core draws 0.061 mW: the synthesised controller (358 cells of sg13g2_stdcell, 78 flops, with the Liberty's wire loads) runs on the kit's transistor netlists for the 41 preparation clocks of a half and its first 16 counting clocks, and its mean power in preparation (0.0576 mW) and in counting (0.0610 mW) is weighted by the clocks the conversion spent in each, 92.9% of them counting. The core runs at reltol 1e-3, which read its charge 0.9% low against 1e-4 over six counting clocks. One sg13g2_buf_8 drives the clock and stands for the last stage of a clock tree; the rest of a clock tree, and whatever reads the outputs beyond one buffer input each, are not included.
 
 The controller passes its testbench around the model with no failed check and its Icarus reset test with no unknown output. Through the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate its worst setup slack is 4.71 ns, its worst hold slack 0.12 ns, and detailed routing ends with no violation.
 
@@ -339,7 +341,6 @@ Not met
 
 - ``fs_counts``: 848 counts at ff_hot against at least 1024, as above. It stays in ``signoff/pending`` until the slope trim exists.
 - The INL stretch target of 0.5 LSB is missed at ff_hot (0.56 LSB). Stretch rows gate nothing.
-- The power figure (0.306 mW) holds the analog part on VDDA and the level shifters' inputs and COMP on VDDD, but not the controller core. Its transistor-level share is still listed in ``signoff/pending``.
 - Linearity is a model figure, with tables from transistor runs at the same corner. No transistor-level sweep of the whole range was run.
 - Noise figures are .noise estimates of the comparator at its trip point, the first stage's output referred to the input with its 1 kHz gain. ngspice has no periodic noise analysis.
 

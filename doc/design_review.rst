@@ -45,8 +45,8 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
    * - R7
      - Power left out the controller core.
      - minor
-     - ``adc_power`` is to add a transistor run of the synthesised controller.
-     - ``power`` covers the converter on transistors. The controller core's share is not added yet and stands in ``signoff/pending``.
+     - ``adc_power`` runs the synthesised controller on the kit's standard-cell SPICE beside the converter run, in four segments of whole clocks, and adds its power weighted by phase.
+     - ``power`` in the clean-clone CI run of commit b1c0c1a: 0.367 mW at tt, of which 0.061 mW in the controller core.
    * - R8
      - The CI time budget undercounted the power run and the planted faults.
      - minor

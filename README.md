@@ -19,7 +19,7 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit 000d211, the clean-clone CI run of that commit, at the corners named in each column. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit 000d211, the clean-clone CI run of that commit, at the corners named in each column. The power row alone comes from the clean-clone CI run of commit b1c0c1a, which added the controller core to adc_power. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (co
 | loop_pm_normal | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
 | loop_pm_test | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
 | bias_startup, 10 us supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0.42 us | 0.45 us | 0.38 us |
-| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted | 0.306 mW | | |
+| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted; controller core on the kit's standard-cell SPICE | 0.367 mW | | |
 | model_inl, worst of the nominal offset and raw offsets of +/- 7.5 mV | 1 LSB | model, tables from the same corner | 0.33 LSB | 0.30 LSB | 0.56 LSB |
 | model_inl_stretch | 0.5 LSB (stretch) | model | met | met | missed (listed) |
 | model_dnl, the same three runs | 0.5 LSB | model | 0.26 LSB | 0.32 LSB | 0.22 LSB |
@@ -43,7 +43,7 @@ Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (co
 | ctrl_setup_slack, ctrl_hold_slack, slow and fast Liberty corners, 5% derate | at least 0 ns | stock ORFS flow, routed | 4.71 ns, 0.12 ns | | |
 | ctrl_route, detailed-route violations | 0 | stock ORFS flow | 0 | | |
 
-The power figure holds the analog part on VDDA and the shifter inputs and comparator output on VDDD (6 nW). The controller core is not in it yet.
+The power figure is the sum of three parts. VDDA gives 0.306 mW and the VDDD interface (level-shifter inputs and the comparator output) 6 nW, both averaged over one whole conversion at 0.6 V with the controller in d_cosim. The controller core gives 0.061 mW: the synthesised adc_ctrl (358 cells of sg13g2_stdcell, 78 flops, the Liberty's wire loads) on the kit's transistor netlists, run for the 41 preparation clocks of a half and its first 16 counting clocks. Its mean power in preparation (0.0576 mW) and in counting (0.0610 mW) is weighted by the clocks that the conversion spent in each, 92.9% of them counting. The core runs in four segments side by side; each after the first starts from the flop states of a gate-level run of the same netlist and must end in that run's states (design notes, section Controller core on transistors).
 
 The project adds rows of its own, from the design review:
 
@@ -100,7 +100,7 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 | `make plots` | the layout pictures and the datasheet curves under `doc/`, the curves from the last `signoff run` of ramp_adc |
 | `python3 -m tester RECORD OUTPUT` | the production tester's screen and calibration of one part (`tester/README.rst`) |
 
-`.ci/run` installs what the build needs and calls `make test`. On commit 000d211, from a clean clone with an empty HOME, it took 1115 s of wall time on an 8-core machine and ended with SIGNOFF PASS for the comparator and the swap network and SIGNOFF OPEN for ramp_adc.
+`.ci/run` installs what the build needs and calls `make test`. On commit b1c0c1a, from a clean clone with an empty HOME, it took 1261 s of wall time on an 8-core machine (1115 s on 000d211, before the controller core joined adc_power) and ended with SIGNOFF PASS for the comparator and the swap network and SIGNOFF OPEN for ramp_adc. Every figure of that run other than power equals the run of 000d211.
 
 ## Sign-off
 
@@ -117,7 +117,7 @@ The project needs `signoff`, the group's sign-off tool, on the PATH (it is insta
 | `benches/` | ngspice testbenches, one for each row |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the range-crossing runs |
-| `scripts/` | the plot scripts for the documents |
+| `scripts/` | the plot scripts for the documents, and the controller's synthesis script and gate-to-SPICE converter that adc_power uses |
 | `model/` | the real-number model `ramp_adc_model.sv`, its sweep testbench, and the `model` bench that characterises the blocks and runs it |
 | `tester/` | the production tester's procedure and the INL/DNL code |
 | `flow/` | the controller through the stock OpenROAD flow (`ctrl_flow`) |
