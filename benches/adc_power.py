@@ -295,14 +295,14 @@ def main():
     check_instance(root / "benches/adc_power_core.sp", ports)
     boundaries = sorted({first for first, _ in SEGMENTS if first > 0} | {last for _, last in SEGMENTS})
     times = [segment_start(clock) for clock in boundaries]
-    states, ports = gate_states(run_dir, flops, times, kit)
+    states, sequence = gate_states(run_dir, flops, times, kit)
     # The gate netlist must run the RTL's sequence: busy from the start edge, the ramp
     # released by the edge that ends the 41 preparation clocks
     release_edge = START_EDGE + PREPARE_CLOCKS * PERIOD
     for time in times:
         expected = {"busy": 1, "ramp_en": int(time > release_edge)}
-        if ports[int(time)] != expected:
-            raise BenchError(f"the gate-level run has {ports[int(time)]} at {time:g} ns, expected {expected}")
+        if sequence[int(time)] != expected:
+            raise BenchError(f"the gate-level run has {sequence[int(time)]} at {time:g} ns, expected {expected}")
 
     # Every run's folder and files first, then all runs side by side
     core_deck = deck(root / "benches/adc_power_core.sp", [header, kit / STDCELL_SPICE], root)

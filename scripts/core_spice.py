@@ -1,10 +1,7 @@
-#!/usr/bin/env python3
-"""Gate netlist from Yosys JSON to a SPICE subcircuit of sg13g2_stdcell instances."""
+"""Gate netlist from Yosys JSON to a SPICE subcircuit of sg13g2_stdcell instances (used by
+benches/adc_power.py)."""
 
-import argparse
-import json
 import re
-import sys
 
 
 class NetlistError(Exception):
@@ -171,40 +168,3 @@ def flops(design, top):
         elif SEQUENTIAL.match(kind):
             raise NetlistError(f"{cell_name} is a {kind}, whose storage node is not known here")
     return found
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("netlist", help="Yosys write_json output")
-    parser.add_argument("kit_spice", help="the kit's sg13g2_stdcell.spice")
-    parser.add_argument("output", help="SPICE file to write")
-    parser.add_argument("--top", default="adc_ctrl")
-    parser.add_argument("--subckt", default="adc_ctrl_core")
-    parser.add_argument("--liberty", help="Liberty that holds the wire-load table")
-    parser.add_argument("--wire-load", help="wire_load table of that Liberty for estimated net capacitance")
-    arguments = parser.parse_args()
-    if arguments.wire_load and not arguments.liberty:
-        parser.error("--wire-load needs --liberty")
-
-    try:
-        with open(arguments.netlist) as stream:
-            design = json.load(stream)
-        with open(arguments.kit_spice) as stream:
-            pin_orders = kit_pin_orders(stream.read())
-        wires = None
-        if arguments.wire_load:
-            with open(arguments.liberty) as stream:
-                wires = wire_load(stream.read(), arguments.wire_load)
-        text, ports, count = convert(design, pin_orders, arguments.top, arguments.subckt, wires)
-    except (OSError, ValueError, KeyError, NetlistError) as error:
-        print(f"core_spice: {error}", file=sys.stderr)
-        return 1
-
-    with open(arguments.output, "w") as stream:
-        stream.write(f"* {arguments.top} on sg13g2_stdcell, {count} cells\n")
-        stream.write(text)
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
