@@ -1,7 +1,7 @@
 * Whole-converter harness: ramp_adc on transistors, adc_ctrl in d_cosim
 
 .subckt adc_harness vdda vddd vin_src start test_mode
-+ busy done count_a count_b code clip_low clip_high
++ busy done count_a count_b code clip_low clip_high params: trim_code=24
 
 * 1.2 V reference, 20 MHz clock with 1 ns edges, reset released at 1 us
 vvref vref_src 0 1.2
@@ -12,7 +12,14 @@ vrst_n rst_n 0 pwl(0 0 1u 0 1.001u {vdig})
 xrvin vin_src vin 0 rppd w=1u l=3.6u b=0 m=1
 xrvref vref_src vref 0 rppd w=1u l=3.6u b=0 m=1
 
-xadc vdda 0 vddd 0 vin vref swap ramp_rst ped_en ramp_en test comp ramp_adc
+* TEMPORARY direct trim bits
+vt5 t5 0 {vdig*(floor(trim_code/32)-2*floor(trim_code/64))}
+vt4 t4 0 {vdig*(floor(trim_code/16)-2*floor(trim_code/32))}
+vt3 t3 0 {vdig*(floor(trim_code/8)-2*floor(trim_code/16))}
+vt2 t2 0 {vdig*(floor(trim_code/4)-2*floor(trim_code/8))}
+vt1 t1 0 {vdig*(floor(trim_code/2)-2*floor(trim_code/4))}
+vt0 t0 0 {vdig*(trim_code-2*floor(trim_code/2))}
+xadc vdda 0 vddd 0 vin vref swap ramp_rst ped_en ramp_en test t5 t4 t3 t2 t1 t0 comp ramp_adc
 
 * COMP into a kit buffer, the load of the synchroniser's first flop
 xcomp_load comp_buf comp vddd 0 sg13g2_buf_1

@@ -1,7 +1,9 @@
-* adc_normal: normal-mode conversions of 0 V and 1.2 V, controller in d_cosim
+* adc_normal: normal-mode conversions of 0 V and 1.2 V at one trim code, controller in d_cosim
 
 .include $ROOT/spice/ramp_adc.spice
 .include $ROOT/benches/adc_harness.spice
+
+.param trim_code = 24
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
@@ -16,7 +18,7 @@ vstart start 0 pwl(0 0
 + 12.01u 0 12.011u {vdig} 12.21u {vdig} 12.211u 0)
 
 xharness vdda vddd vin_src start test_mode
-+ busy done count_a count_b code clip_low clip_high adc_harness
++ busy done count_a count_b code clip_low clip_high adc_harness trim_code={trim_code}
 
 .control
 set num_threads=1
@@ -33,9 +35,11 @@ meas tran count_a_0v0 find v(count_a) at=$&read_0v0
 meas tran count_b_0v0 find v(count_b) at=$&read_0v0
 meas tran code_0v0 find v(code) at=$&read_0v0
 meas tran clip_low_0v0 find v(clip_low) at=$&read_0v0
+meas tran clip_high_0v0 find v(clip_high) at=$&read_0v0
 meas tran count_a_1v2 find v(count_a) at=$&read_1v2
 meas tran count_b_1v2 find v(count_b) at=$&read_1v2
 meas tran code_1v2 find v(code) at=$&read_1v2
+meas tran clip_low_1v2 find v(clip_low) at=$&read_1v2
 meas tran clip_high_1v2 find v(clip_high) at=$&read_1v2
 
 * Counts from 0 to 1.2 V, the normal-mode full scale in clocks. Pedestal,

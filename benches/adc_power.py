@@ -22,9 +22,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core_spice  # noqa: E402
+from ngspice_runs import (KIT, BenchError, deck, header_vdig, required, run_all,  # noqa: E402
+                          spiceinit, take)
 
-KIT = "ihp-sg13g2"
 STDCELL = "libs.ref/sg13g2_stdcell"
 STDCELL_SPICE = f"{STDCELL}/spice/sg13g2_stdcell.spice"
 STDCELL_LIBERTY = f"{STDCELL}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -32,7 +34,6 @@ STDCELL_VERILOG = [f"{STDCELL}/verilog/sg13g2_stdcell.v", f"{STDCELL}/verilog/sg
 # The smallest table of the Liberty that covers the core's 6600 um2 of cells. Without wire
 # loads the core's run stopped on clock edges with a time step too small.
 WIRE_LOAD = "10k"
-OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
 
 # Stimulus, in ns. The clock rises at 12.5 ns + k * 50 ns, so at every whole 50 ns it is low
 # and each flop's slave latch holds its state. rst_n rises at 75 ns; start is high from 100
@@ -49,23 +50,9 @@ COUNT_CLOCKS = 16     # counting clocks run on transistors
 SEGMENTS = [(0, 13), (13, 27), (27, PREPARE_CLOCKS), (PREPARE_CLOCKS, PREPARE_CLOCKS + COUNT_CLOCKS)]
 EDGE_LEAD = 10.0
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
-INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 STATE = re.compile(r"^(state|port) (\d+) (\w+) ([01xz])$")
 # Outputs that show the conversion's sequence in the gate-level run
 SEQUENCE_PORTS = ["busy", "ramp_en"]
-VDIG = re.compile(r"^\.param\s+vdig\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
-
-
-class BenchError(Exception):
-    pass
-
-
-def required(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def window_start(clock):
@@ -175,63 +162,6 @@ def gate_states(run_dir, flops, times, kit):
     return states, ports
 
 
-def inline(path, root):
-    """Deck text with every $ROOT include pulled in, so ngspice can run it from the run folder."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        match = INCLUDE.match(line)
-        if match and match.group(1).startswith("$ROOT/"):
-            lines.append(inline(root / match.group(1)[len("$ROOT/"):], root))
-        else:
-            lines.append(line.replace("$ROOT", str(root)))
-    return "\n".join(lines)
-
-
-def deck(template, includes, root):
-    """Title line of the template, then the corner and cell includes, then its body."""
-    title, _, body = inline(template, root).partition("\n")
-    head = [title] + [f".include {path}" for path in includes]
-    return "\n".join(head) + "\n" + body + "\n"
-
-
-def start_ngspice(folder, files):
-    """Write a run folder (deck run.sp and its files) and start ngspice in it."""
-    folder.mkdir(exist_ok=True)
-    for name, text in files.items():
-        (folder / name).write_text(text)
-    log = open(folder / "run.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    return folder.name, folder, process, log
-
-
-def finish_ngspice(name, folder, process, log):
-    process.wait()
-    log.close()
-    log_path = folder / "run.log"
-    log_text = log_path.read_text()
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode} on {name}, see {log_path}")
-    for line in log_text.splitlines():
-        if line.startswith("Error") or "failed!" in line or "aborted" in line:
-            raise BenchError(f"{name}: {line.strip()} (see {log_path})")
-    figures = {}
-    for line in log_text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                figures[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                pass
-    return figures
-
-
-def take(figures, names, source):
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise BenchError(f"{source} printed no {', '.join(missing)}")
-    return [figures[name] for name in names]
-
-
 def synthesise(root, run_dir, kit):
     json_path = run_dir / "core.json"
     log_path = run_dir / "core_synth.log"
@@ -277,17 +207,8 @@ def main():
     for path in [STDCELL_SPICE, STDCELL_LIBERTY] + STDCELL_VERILOG:
         if not (kit / path).is_file():
             raise BenchError(f"{kit / path} is missing")
-    match = VDIG.search(Path(header).read_text())
-    if not match:
-        raise BenchError(f"{header} sets no vdig")
-    vdig = float(match.group(1))
-
-    # ngspice reads the kit's compiled models from each run folder's start-up file
-    osdi = [kit / "libs.tech/ngspice/osdi" / f"{name}.osdi" for name in OSDI]
-    for path in osdi:
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-    spiceinit = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n" + "".join(f"osdi {path}\n" for path in osdi)
+    vdig = header_vdig(header)
+    init = spiceinit(kit)
 
     if not (root / "build/cosim/adc_ctrl_cosim.vvp").is_file():
         raise BenchError("build/cosim/adc_ctrl_cosim.vvp is missing, run make build")
@@ -308,22 +229,14 @@ def main():
     core_deck = deck(root / "benches/adc_power_core.sp", [header, kit / STDCELL_SPICE], root)
     core_text = (run_dir / "core.spice").read_text()
     folders = {"converter": {"run.sp": deck(root / "benches/adc_power.sp", [header, netlist, kit / STDCELL_SPICE], root),
-                             ".spiceinit": spiceinit}}
+                             ".spiceinit": init}}
     for first, last in SEGMENTS:
         begin = segment_start(first)
         start_state = [] if first == 0 else states[int(begin)]
         end_state = states[int(segment_start(last))]
-        folders[f"core_{first}_{last}"] = {"run.sp": core_deck, ".spiceinit": spiceinit, "core.spice": core_text,
+        folders[f"core_{first}_{last}"] = {"run.sp": core_deck, ".spiceinit": init, "core.spice": core_text,
                                            "segment.spice": segment_text(first, last, start_state, end_state, vdig)}
-    runs = [start_ngspice(run_dir / name, files) for name, files in folders.items()]
-    results, errors = {}, []
-    for run in runs:
-        try:
-            results[run[0]] = finish_ngspice(*run)
-        except BenchError as error:
-            errors.append(str(error))
-    if errors:
-        raise BenchError("; ".join(errors))
+    results = run_all({run_dir / name: files for name, files in folders.items()})
 
     vdda_mw, vddd_mw, code, conversion_clocks, counting_clocks = take(
         results["converter"], ["vdda_mw", "vddd_mw", "code", "conversion_clocks", "counting_clocks"], "adc_power.sp")

@@ -19,13 +19,14 @@ vped ped 0 0
 vped_b ped_b 0 pwl(0 0 10u {vdd})
 
 * bias outputs reach their loads through ammeters
-xbias vdda 0 ib_cmp ib_opa ib_cas bias_gen
+xbias vdda 0 ib_opa ib_cas bias_gen
 vm_cmp ib_cmp_load ib_cmp 0
 vm_opa ib_opa_load ib_opa 0
 vm_cas ib_cas_load ib_cas 0
 xopamp vref x gate ib_opa_load vdda 0 vi_opamp
-xsource gate x ramp vped ib_cas_load run run_b tst tst_b vdda 0 ramp_source
-xcap ramp vped rst ped ped_b 0 ramp_cap
+xsource gate x ramp vped ib_cas_load run run_b tst tst_b vdda 0 ib_cmp ramp_source
+* slope trim at its default code, 24
+xcap ramp vped rst ped ped_b 0 0 vdda vdda 0 0 0 ramp_cap
 xcmp ramp vin comp ib_cmp_load vdda 0 vddd 0 comparator
 xsync comp_buf comp vddd 0 sg13g2_buf_1
 

@@ -24,9 +24,13 @@ xcmp inp inn comp ibias vdda 0 vddd vssd comparator
 * synchroniser input load
 xsync comp_buf comp vddd vssd sg13g2_buf_1
 
-* bias_gen feeds the comparator. Its other two outputs sink from VDDA, as
-* their own loads would.
-xbias vdda 0 ibias vdda vdda bias_gen
+* The comparator's bias is a copy of the ramp reference current, so the
+* reference path runs here with its ramp units on the dump.
+vvref vref_src 0 1.2
+xrvref vref_src vref 0 rppd w=1u l=3.6u b=0 m=1
+xbias vdda 0 ib_opa ib_cas bias_gen
+xopamp vref x gate ib_opa vdda 0 vi_opamp
+xsource gate x 0 vped ib_cas 0 vdda 0 vdda vdda 0 ibias ramp_source
 
 .control
 set num_threads=1

@@ -16,10 +16,11 @@ vped ped 0 0
 vped_b ped_b 0 {vdd}
 
 * ramp path only, IB_CMP left open
-xbias vdda 0 ib_cmp ib_opa ib_cas bias_gen
+xbias vdda 0 ib_opa ib_cas bias_gen
 xopamp vref x gate ib_opa vdda 0 vi_opamp
-xsource gate x ramp vped ib_cas run run_b tst tst_b vdda 0 ramp_source
-xcap ramp vped rst ped ped_b 0 ramp_cap
+xsource gate x ramp vped ib_cas run run_b tst tst_b vdda 0 ib_cmp ramp_source
+* slope trim at its default code, 24
+xcap ramp vped rst ped ped_b 0 0 vdda vdda 0 0 0 ramp_cap
 
 * RAMP held by the measuring source
 vhold ramp 0 0.6

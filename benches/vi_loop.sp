@@ -20,10 +20,11 @@ vped_b ped_b 0 {vdd}
 vsw sw 0 0
 vsw_b sw_b 0 {vdd}
 
-xbias vdda 0 ib_cmp ib_opa ib_cas bias_gen
+xbias vdda 0 ib_opa ib_cas bias_gen
 xopamp vref x amp_out ib_opa vdda 0 vi_opamp
-xsource gate x ramp vped ib_cas run run_b tst tst_b vdda 0 ramp_source
-xcap ramp vped rst ped ped_b 0 ramp_cap
+xsource gate x ramp vped ib_cas run run_b tst tst_b vdda 0 ib_cmp ramp_source
+* slope trim at its default code, 24
+xcap ramp vped rst ped ped_b 0 0 vdda vdda 0 0 0 ramp_cap
 xswap ramp vin inp inn sw sw_b vdda 0 swap_network
 xcmp inp inn comp ib_cmp vdda 0 vddd 0 comparator
 xsync comp_buf comp vddd 0 sg13g2_buf_1

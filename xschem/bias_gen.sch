@@ -6,7 +6,6 @@ S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDDA}
 C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSSA}
-C {opin.sym} -400 -360 0 0 {name=p3 lab=IB_CMP}
 C {opin.sym} -400 -340 0 0 {name=p4 lab=IB_OPA}
 C {opin.sym} -400 -320 0 0 {name=p5 lab=IB_CAS}
 T {Beta multiplier on rppd with start-up, NMOS current outputs} -400 -500 0 0 0.4 0.4 {}
@@ -56,12 +55,6 @@ C {lab_pin.sym} 1240 260 0 0 {name=l28 lab=ST}
 C {lab_pin.sym} 1280 290 0 1 {name=l29 lab=VSSA}
 C {lab_pin.sym} 1280 260 0 1 {name=l30 lab=VSSA}
 T {start-up kick into the PMOS diode} 1330 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MO1 w=2u l=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l31 lab=IB_CMP}
-C {lab_pin.sym} -20 520 0 0 {name=l32 lab=VBN}
-C {lab_pin.sym} 20 550 0 1 {name=l33 lab=VSSA}
-C {lab_pin.sym} 20 520 0 1 {name=l34 lab=VSSA}
-T {5 uA, saturated above 0.3 V} 70 460 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 520 0 0 {name=MO2 w=2u l=2u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 490 0 1 {name=l35 lab=IB_OPA}
 C {lab_pin.sym} 400 520 0 0 {name=l36 lab=VBN}

@@ -18,13 +18,14 @@ C {lab_pin.sym} -520 100 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} -480 70 0 1 {name=l2 lab=VDDA}
 C {lab_pin.sym} -480 130 0 1 {name=l3 lab=IBIAS}
 C {lab_pin.sym} -480 100 0 1 {name=l4 lab=VDDA}
-T {bias_gen sinks 5 uA here} -430 80 0 0 0 0.2 0.2 {}
+T {a copy of VREF / RREF sinks 5.6 uA here} -430 80 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -500 220 0 0 {name=M2 l=2u w=6u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -520 220 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} -480 190 0 1 {name=l6 lab=VDDA}
 C {lab_pin.sym} -480 250 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} -480 220 0 1 {name=l8 lab=VDDA}
-T {15 uA tail, sets the lag at ss_cold} -430 200 0 0 0 0.2 0.2 {}
+T {tail three times IBIAS, 17 uA at tt and
+15 uA at ss_cold. It sets the lag} -430 200 0 0 0 0.2 0.2 {}
 T {input pair} -60 10 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 100 0 0 {name=M3 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l9 lab=INP}

@@ -15,6 +15,7 @@ C {ipin.sym} -400 -260 0 0 {name=p8 lab=TST}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=TST_B}
 C {iopin.sym} -400 -220 0 0 {name=p10 lab=VDDA}
 C {iopin.sym} -400 -200 0 0 {name=p11 lab=VSSA}
+C {opin.sym} -400 -180 0 0 {name=p12 lab=IB_CMP}
 T {Reference branch and 20:1 cascoded PMOS mirror with steered output units} -400 -500 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MPASS w=10u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=D}
@@ -22,10 +23,18 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=GATE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=X}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
 T {0.76 V of drain headroom at ss_cold} 70 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RREF w=1u l=486.7u b=0 model=rppd body=VSSA spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 0 0 0 {name=RREF w=1u l=448.15u b=0 model=rppd body=VSSA spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=X}
-C {lab_pin.sym} 420 30 0 1 {name=l6 lab=VPED}
-T {125.9 kOhm, 128 kOhm in all} 490 -60 0 0 0.15 0.15 {}
+C {lab_pin.sym} 420 30 0 1 {name=l6 lab=XTC}
+T {115.2 kOhm, +170 ppm/K} 490 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 420 -400 0 0 {name=RTC w=2u l=13.86u b=0 model=rhigh body=VSSA spiceprefix=X}
+C {lab_pin.sym} 420 -430 0 1 {name=l459 lab=XTC}
+C {lab_pin.sym} 420 -370 0 1 {name=l460 lab=VPED}
+T {9.9 kOhm at -2300 ppm/K, 7.8% of the
+127.2 kOhm string. Its curvature leaves
+the slope about 0.2% low at both ends
+of -20 to 110 C, the least reachable.
+2 um wide for matching} 490 -460 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 840 0 0 0 {name=RPED w=1u l=7.98u b=0 model=rppd body=VSSA spiceprefix=X}
 C {lab_pin.sym} 840 -30 0 1 {name=l7 lab=VPED}
 C {lab_pin.sym} 840 30 0 1 {name=l8 lab=VSSA}
@@ -620,3 +629,46 @@ C {sg13g2_pr/cap_cpara.sym} 2100 2920 0 0 {name=C6 model=cparasitic C=20f spicep
 C {lab_pin.sym} 2100 2890 0 1 {name=l457 lab=VPED}
 C {lab_pin.sym} 2100 2950 0 1 {name=l458 lab=VSSA}
 T {wire to ramp_cap} 2170 2860 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3300 0 0 {name=MK1A w=7u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3330 0 1 {name=l461 lab=QK1}
+C {lab_pin.sym} -20 3300 0 0 {name=l462 lab=D}
+C {lab_pin.sym} 20 3270 0 1 {name=l463 lab=VDDA}
+C {lab_pin.sym} 20 3300 0 1 {name=l464 lab=VDDA}
+T {comparator bias: two units copy
+I_ref / 10, which follows VREF / RREF} 70 3220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3500 0 0 {name=MK1B w=7u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3530 0 1 {name=l465 lab=SK}
+C {lab_pin.sym} -20 3500 0 0 {name=l466 lab=D}
+C {lab_pin.sym} 20 3470 0 1 {name=l467 lab=QK1}
+C {lab_pin.sym} 20 3500 0 1 {name=l468 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3300 0 0 {name=MK2A w=7u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3330 0 1 {name=l469 lab=QK2}
+C {lab_pin.sym} 400 3300 0 0 {name=l470 lab=D}
+C {lab_pin.sym} 440 3270 0 1 {name=l471 lab=VDDA}
+C {lab_pin.sym} 440 3300 0 1 {name=l472 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 3500 0 0 {name=MK2B w=7u l=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3530 0 1 {name=l473 lab=SK}
+C {lab_pin.sym} 400 3500 0 0 {name=l474 lab=D}
+C {lab_pin.sym} 440 3470 0 1 {name=l475 lab=QK2}
+C {lab_pin.sym} 440 3500 0 1 {name=l476 lab=VDDA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 3500 0 0 {name=MCK w=1u l=1u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3530 0 1 {name=l477 lab=KC}
+C {lab_pin.sym} 820 3500 0 0 {name=l478 lab=IBIAS}
+C {lab_pin.sym} 860 3470 0 1 {name=l479 lab=SK}
+C {lab_pin.sym} 860 3500 0 1 {name=l480 lab=VDDA}
+T {cascode, as on the units} 910 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 3500 0 0 {name=MKD w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3470 0 1 {name=l481 lab=KC}
+C {lab_pin.sym} 1240 3500 0 0 {name=l482 lab=KC}
+C {lab_pin.sym} 1280 3530 0 1 {name=l483 lab=VSSA}
+C {lab_pin.sym} 1280 3500 0 1 {name=l484 lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 3500 0 0 {name=MKO w=2u l=4u ng=1 m=6 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 3470 0 1 {name=l485 lab=IB_CMP}
+C {lab_pin.sym} 1660 3500 0 0 {name=l486 lab=KC}
+C {lab_pin.sym} 1700 3530 0 1 {name=l487 lab=VSSA}
+C {lab_pin.sym} 1700 3500 0 1 {name=l488 lab=VSSA}
+T {x6, sinks 5.6 uA from the comparator} 1750 3440 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 2520 2920 0 0 {name=C7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 2520 2890 0 1 {name=l489 lab=IB_CMP}
+C {lab_pin.sym} 2520 2950 0 1 {name=l490 lab=VSSA}
+T {wire to the comparator} 2590 2860 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 120 {}
+B 4 -100 -20 100 140 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=GATE dir=in}
 B 5 117.5 -2.5 122.5 2.5 {name=X dir=inout}
 B 5 117.5 17.5 122.5 22.5 {name=RAMP dir=out}
@@ -19,6 +19,8 @@ B 5 -122.5 57.5 -117.5 62.5 {name=TST dir=in}
 B 5 -122.5 77.5 -117.5 82.5 {name=TST_B dir=in}
 B 5 117.5 77.5 122.5 82.5 {name=VDDA dir=inout}
 B 5 117.5 97.5 122.5 102.5 {name=VSSA dir=inout}
+B 5 117.5 117.5 122.5 122.5 {name=IB_CMP dir=out}
+B 5 117.5 117.5 122.5 122.5 {name=IB_CMP dir=out}
 L 7 -120 0 -100 0 {}
 T {GATE} -95 -6 0 0 0.2 0.2 {}
 L 7 100 0 120 0 {}
@@ -41,5 +43,7 @@ L 7 100 80 120 80 {}
 T {VDDA} 95 74 0 1 0.2 0.2 {}
 L 7 100 100 120 100 {}
 T {VSSA} 95 94 0 1 0.2 0.2 {}
-T {@symname} -60 125 0 0 0.25 0.25 {}
+L 7 100 120 120 120 {}
+T {IB_CMP} 95 114 0 1 0.2 0.2 {}
+T {@symname} -60 145 0 0 0.25 0.25 {}
 T {@name} -100 -40 0 0 0.25 0.25 {}

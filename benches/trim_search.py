@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Slope trim at one corner as the tester sets it, with the trimmed part's full scale and comparator lag.
+
+The tester reads the slope in test mode at the default code (0.2 V and 0.8 V), picks the
+code with tester/trim.py, and the part is then converted at 0 V and 1.2 V in normal mode at
+that code. The comparator's lag is taken at the trimmed part's own normal slope.
+"""
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from ngspice_runs import KIT, BenchError, deck, required, run_all, spiceinit, take  # noqa: E402
+from tester import trim  # noqa: E402
+from tester.procedure import Conversion, TesterError  # noqa: E402
+
+PERIOD = 50e-9
+STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
+
+
+def conversions(figures, mode, points, source):
+    """Tester records of the deck's conversions, one for each (tag, input) point."""
+    records = []
+    for tag, volts in points:
+        values = take(figures, [f"{field}_{tag}" for field in FIELDS], source)
+        count_a, count_b, code, clip_low, clip_high = (round(value) for value in values)
+        records.append(Conversion(mode, volts, count_a, count_b, code, clip_low, clip_high, 0))
+    return records
+
+
+def run(folder, template, includes, init, params):
+    text = deck(ROOT / template, includes, ROOT, params)
+    return run_all({folder: {"run.sp": text, ".spiceinit": init}})[folder.name]
+
+
+def main():
+    run_dir = Path(required("SIGNOFF_DIR"))
+    kit = Path(required("PDK_ROOT")) / KIT
+    includes = [required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), kit / STDCELL_SPICE]
+    init = spiceinit(kit)
+    if not (ROOT / "build/cosim/adc_ctrl_cosim.vvp").is_file():
+        raise BenchError("build/cosim/adc_ctrl_cosim.vvp is missing, run make build")
+
+    # Slope at the default code, from the tester's test-mode points
+    measured = run(run_dir / "measure", "benches/trim_measure.sp", includes, init, {"trim_code": trim.DEFAULT_CODE})
+    low, high = conversions(measured, "test", [("0v2", 0.2), ("0v8", 0.8)], "trim_measure.sp")
+    counts_default = trim.full_scale_counts(low, high)
+    code = trim.choose_code(counts_default)
+
+    # The trimmed part, 0 V and 1.2 V in normal mode
+    trimmed = run(run_dir / "trimmed", "benches/adc_normal.sp", includes, init, {"trim_code": code})
+    zero, full = conversions(trimmed, "normal", [("0v0", 0.0), ("1v2", 1.2)], "adc_normal.sp")
+    fs_counts = (full.total - zero.total) / 2
+    if fs_counts <= 0:
+        raise BenchError(f"the trimmed part gives {fs_counts} counts from 0 to 1.2 V")
+
+    # Comparator lag at the trimmed part's own normal slope
+    slope = 1.2 / (fs_counts * PERIOD)
+    lag = run(run_dir / "lag", "benches/swap_offset.sp", includes, init, {"slope_normal": f"{slope:.6g}"})
+    delay, lag_a, lag_b = take(lag, ["delay_ns", "lag_a_normal_ns", "lag_b_normal_ns"], "swap_offset.sp")
+
+    print(f"counts_default = {counts_default:.5g}")
+    print(f"trim_code = {code}")
+    print(f"counts_predicted = {trim.predicted_counts(counts_default, code):.5g}")
+    print(f"fs_counts = {fs_counts:g}")
+    print(f"code_0v0 = {zero.code}")
+    print(f"clip_low_0v0 = {zero.clip_low}")
+    print(f"code_1v2 = {full.code}")
+    print(f"clip_high_1v2 = {full.clip_high}")
+    print(f"slope_vms = {slope * 1e-3:.5g}")
+    print(f"lag_a_ns = {lag_a:.4g}")
+    print(f"lag_b_ns = {lag_b:.4g}")
+    print(f"delay_ns = {delay:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, TesterError, OSError) as error:
+        print(f"trim_search: {error}", file=sys.stderr)
+        sys.exit(1)
