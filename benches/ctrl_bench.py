@@ -40,10 +40,10 @@ def main():
         if line.startswith("FAIL"):
             print(line)
     for line in reset.splitlines():
-        if line.startswith("unknown output"):
+        if line.startswith(("unknown output", "FAIL")):
             print(line)
 
-    failures = figure(bench, "failures", "adc_ctrl_tb")
+    failures = figure(bench, "failures", "adc_ctrl_tb") + figure(reset, "reset_failures", "adc_ctrl_reset_tb")
     unknowns = figure(bench, "reset_unknowns", "adc_ctrl_tb") + figure(reset, "reset_unknowns", "adc_ctrl_reset_tb")
     if figure(reset, "reset_checks", "adc_ctrl_reset_tb") < 100:
         raise RuntimeError("the reset test checked the outputs too few times")

@@ -11,9 +11,11 @@ module model_tb;
     logic        start = 1'b0;
     logic        test_mode = 1'b0;
     logic        comp;
+    logic [5:0]  trim_code = 6'd24;
     logic        swap, ramp_rst, ped_en, ramp_en, test_en, busy, done;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
+    logic [5:0]  trim;
     real         vin = 0.0;
     real         vref = 1.2;
 

@@ -5,16 +5,20 @@
 // quantise half a clock apart and their rounded average cancels the offset.
 // clip_low is also raised when the average does not exceed the mode's zero
 // constant, so a saturated code at the bottom of the range is never silent.
+// The slope trim is taken from trim_code on every idle clock and held through a
+// conversion, so the ramp capacitor cannot change under a count.
 
 module adc_ctrl #(
     parameter int ZERO_NORMAL = 14,
-    parameter int ZERO_TEST = 3
+    parameter int ZERO_TEST = 3,
+    parameter int TRIM_DEFAULT = 24
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        test_mode,
     input  logic        comp,
+    input  logic [5:0]  trim_code,
     output logic        swap,
     output logic        ramp_rst,
     output logic        ped_en,
@@ -26,7 +30,8 @@ module adc_ctrl #(
     output logic [10:0] count_b,
     output logic [10:0] code,
     output logic        clip_low,
-    output logic        clip_high
+    output logic        clip_high,
+    output logic [5:0]  trim
 );
 
     // Half-conversion timing, in clocks from the half's start
@@ -171,6 +176,12 @@ module adc_ctrl #(
                 default: state <= IDLE;
             endcase
         end
+    end
+
+    // Slope trim
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) trim <= 6'(TRIM_DEFAULT);
+        else if (state == IDLE) trim <= trim_code;
     end
 
     // The second half releases the ramp on the falling edge, half a clock after

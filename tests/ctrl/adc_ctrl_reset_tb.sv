@@ -1,4 +1,4 @@
-// Reset test of adc_ctrl: every output must be known from reset on
+// Reset test of adc_ctrl: every output must be known from reset on, and trim at its default in reset
 
 `timescale 1ns / 1ps
 
@@ -11,11 +11,16 @@ module adc_ctrl_reset_tb;
     logic        start = 1'bx;
     logic        test_mode = 1'bx;
     logic        comp = 1'bx;
+    logic [5:0]  trim_code = 6'bx;
     logic        swap, ramp_rst, ped_en, ramp_en, test_en, busy, done;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
+    logic [5:0]  trim;
+
+    localparam int TRIM_DEFAULT = 24;
 
     int reset_unknowns = 0;
+    int reset_failures = 0;
     int checks = 0;
 
     adc_ctrl dut (.*);
@@ -25,9 +30,13 @@ module adc_ctrl_reset_tb;
     // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction XOR is used.
     task automatic check_known(input string when);
         checks++;
-        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high}) === 1'bx) begin
+        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high, trim}) === 1'bx) begin
             reset_unknowns++;
             $display("unknown output %s at %0t ns", when, $realtime);
+        end
+        if (!rst_n && trim !== 6'(TRIM_DEFAULT)) begin
+            reset_failures++;
+            $display("FAIL: trim %b in reset %s at %0t ns, expected %0d", trim, when, $realtime, TRIM_DEFAULT);
         end
     endtask
 
@@ -47,6 +56,7 @@ module adc_ctrl_reset_tb;
         start = 1'b0;
         test_mode = 1'b0;
         comp = 1'b0;
+        trim_code = 6'd51;
         @(negedge clk) rst_n = 1'b1;
         repeat (10) @(negedge clk);
 
@@ -70,12 +80,14 @@ module adc_ctrl_reset_tb;
         start = 1'bx;
         test_mode = 1'bx;
         comp = 1'bx;
+        trim_code = 6'bx;
         #7 rst_n = 1'b0;
         #1 check_known("after reset in mid-conversion");
         repeat (4) @(negedge clk);
 
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", reset_unknowns);
+        $display("reset_failures = %0d", reset_failures);
         $finish;
     end
 

@@ -8,6 +8,7 @@ module adc_ctrl_tb;
     localparam int ZERO_NORMAL = 14;
     localparam int ZERO_TEST = 3;
     localparam int SEED = 12345;
+    localparam int TRIM_DEFAULT = 24;
 
     // The ideal tables of tests/cases/ctrl: RAMP moves 1.171875 mV a clock in
     // normal mode and eight times that in test mode, from -20 mV, with a lag of
@@ -22,9 +23,11 @@ module adc_ctrl_tb;
     logic        start = 1'b0;
     logic        test_mode = 1'b0;
     logic        comp;
+    logic [5:0]  trim_code = 6'd45;
     logic        swap, ramp_rst, ped_en, ramp_en, test_en, busy, done;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
+    logic [5:0]  trim;
     real         vin = 0.6;
     real         vref = 1.2;
 
@@ -90,13 +93,17 @@ module adc_ctrl_tb;
 
     // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction XOR is used.
     task automatic check_known;
-        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high}) === 1'bx)
+        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high, trim}) === 1'bx)
             reset_unknowns++;
     endtask
 
     task automatic fail(input string message);
         failures++;
         $display("FAIL at %0t ns: %s", $realtime, message);
+    endtask
+
+    task automatic check_trim_default(input string when);
+        if (trim !== 6'(TRIM_DEFAULT)) fail($sformatf("trim %0d %s, expected %0d", trim, when, TRIM_DEFAULT));
     endtask
 
     task automatic check_close(input string name, input realtime measured, input realtime expected);
@@ -128,6 +135,7 @@ module adc_ctrl_tb;
     task automatic convert(input real first, input real second, input logic mode);
         int expect_a, expect_b, expect_code, window, zero, cycles;
         logic low_a, high_a, low_b, high_b, low_code;
+        logic [5:0] held, next;
 
         set_trips(first, second, mode);
         test_mode = mode;
@@ -139,12 +147,19 @@ module adc_ctrl_tb;
         low_code = expect_code <= 0;
         if (low_code) expect_code = 0;
 
+        // A new trim code for each conversion, set with start, and another one sent while it runs
+        held = 6'($urandom_range(0, 63));
+        next = held ^ 6'($urandom_range(1, 63));
+        trim_code = ~held;
         @(negedge clk);
+        if (trim !== ~held) fail($sformatf("trim %0d while idle, expected trim_code %0d", trim, ~held));
         @(negedge clk);
         start = 1'b1;
+        trim_code = held;
         @(negedge clk);
         start = 1'b0;
         if (!busy) fail("busy not set after start");
+        if (trim !== held) fail($sformatf("trim %0d after start, expected trim_code %0d at start", trim, held));
 
         cycles = 0;
         while (!done && cycles < 4000) begin
@@ -153,6 +168,8 @@ module adc_ctrl_tb;
             // A second start while busy must change nothing
             if (cycles == 20) start = 1'b1;
             if (cycles == 21) start = 1'b0;
+            if (cycles == 30) trim_code = next;
+            if (trim !== held) fail($sformatf("trim %0d in a conversion, expected %0d held from start", trim, held));
         end
         start = 1'b0;
 
@@ -161,6 +178,8 @@ module adc_ctrl_tb;
             return;
         end
         if (busy) fail("busy still set with done");
+        @(negedge clk);
+        if (trim !== next) fail($sformatf("trim %0d on the idle clock after done, expected trim_code %0d", trim, next));
         if (count_a != expect_a || count_b != expect_b || code != expect_code
             || clip_low != (low_a | low_b | low_code) || clip_high != (high_a | high_b))
             fail($sformatf("mode %0d trips %0.3f %0.3f: counts %0d %0d code %0d clips %b%b, expected %0d %0d code %0d clips %b%b",
@@ -189,9 +208,20 @@ module adc_ctrl_tb;
         rst_n = 1'b0;
         #1;
         check_known();
+        check_trim_default("in reset");
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
         check_known();
+        check_trim_default("after reset, before the first clock");
+        @(negedge clk);
+        if (trim !== trim_code) fail($sformatf("trim %0d after the first idle clock, expected trim_code %0d", trim, trim_code));
+
+        // Every code, a clock each, while idle
+        for (int value = 0; value < 64; value++) begin
+            trim_code = 6'(value);
+            @(negedge clk);
+            if (trim !== trim_code) fail($sformatf("trim %0d while idle, expected trim_code %0d", trim, trim_code));
+        end
 
         // Mid-scale with an offset in either order
         convert(530.3, 520.7, 1'b0);
@@ -242,6 +272,7 @@ module adc_ctrl_tb;
         #1;
         check_known();
         if (busy || ramp_en || !ramp_rst || swap) fail("reset left the sequence running");
+        check_trim_default("after reset in mid-conversion");
         @(negedge clk) rst_n = 1'b1;
         convert(12.3, 12.3, 1'b0);
 
