@@ -1,6 +1,6 @@
 * ramp_adc analog top
 
-.subckt ramp_adc VDDA VSSA VDDD VSSD VIN VREF SWAP RAMP_RST PED_EN RAMP_EN TEST COMP
+.subckt ramp_adc VDDA VSSA VDDD VSSD VIN VREF SWAP RAMP_RST PED_EN RAMP_EN TEST TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 COMP
 
 * Controls from VDDD to VDDA
 xshift_swap SWAP SW SW_B VDDA VDDD VSSA level_shifter

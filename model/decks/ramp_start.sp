@@ -22,7 +22,10 @@ xbuf_run run run_src vddd 0 sg13g2_buf_1
 xbuf_test test test_src vddd 0 sg13g2_buf_1
 xbuf_swap swap swap_src vddd 0 sg13g2_buf_1
 
-xadc vdda 0 vddd 0 vin vref swap rst ped run test comp ramp_adc
+* Slope trim at the default code 24
+vtrim_high trim_high 0 {vdig}
+
+xadc vdda 0 vddd 0 vin vref swap rst ped run test 0 trim_high trim_high 0 0 0 comp ramp_adc
 xcomp_load comp_buf comp vddd 0 sg13g2_buf_1
 
 .control
