@@ -48,6 +48,7 @@ COUNT_CLOCKS = 16     # counting clocks run on transistors
 # 10 ns before its rising edge to 10 ns before the next.
 SEGMENTS = [(0, 13), (13, 27), (27, PREPARE_CLOCKS), (PREPARE_CLOCKS, PREPARE_CLOCKS + COUNT_CLOCKS)]
 EDGE_LEAD = 10.0
+TRIM_CODE = 24        # rtl/adc_ctrl.sv: TRIM_DEFAULT, as in the converter run
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -108,6 +109,8 @@ def segment_text(first, last, state, end_state, vdig):
              "vtest_src test_mode_src 0 0",
              "* the comparator stays low, so the counter runs through the counting clocks",
              "vcomp_src comp_src 0 0"]
+    for bit in reversed(range(6)):
+        lines.append(f"vtrim_code_{bit}_src trim_code_{bit}_src 0 {(TRIM_CODE >> bit & 1) * vdig:g}")
     for cell, node, value in state:
         lines.append(f".ic v(xcore.x{cell}.{node})={value * vdig:g}")
     lines.append(f".tran 10n {stop - begin:g}n")
@@ -127,7 +130,8 @@ def gate_bench(flops, times):
     """Icarus bench of the gate netlist with the same inputs; prints every flop at each time."""
     lines = ["`timescale 1ns/1ps", "module core_state_tb;",
              "  logic clk = 0, rst_n = 0, start = 0, test_mode = 0, comp = 0;",
-             "  adc_ctrl dut(.clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .comp(comp));",
+             "  adc_ctrl dut(.clk(clk), .rst_n(rst_n), .start(start), .test_mode(test_mode), .comp(comp),",
+             f"               .trim_code(6'd{TRIM_CODE}));",
              f"  initial begin #{FIRST_EDGE}; forever begin clk = 1; #{PERIOD / 2}; clk = 0; #{PERIOD / 2}; end end",
              f"  initial begin #{RESET_END}; rst_n = 1; end",
              f"  initial begin #{START[0]}; start = 1; #{START[1] - START[0]}; start = 0; end",
