@@ -4,6 +4,8 @@
 .include $ROOT/benches/adc_harness.spice
 
 .param trim_code = 24
+.param t_stop = 171u
+.csparam t_stop = {t_stop}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
@@ -23,11 +25,12 @@ xharness vdda vddd vin_src start test_mode
 .control
 set num_threads=1
 save done count_a count_b code clip_low clip_high
-* A clipped 1.2 V conversion ends by 170.2 us, so the run always sees its done.
-tran 10n 171u
+* A clipped 1.2 V conversion ends by 170.2 us, so the default run always sees
+* its done. The trim search ends the run earlier, from the counts it expects.
+tran 10n $&t_stop
 
 meas tran t_done_0v0 when v(done)=0.5 rise=1 from=2u to=12u
-meas tran t_done_1v2 when v(done)=0.5 rise=1 from=12u to=171u
+meas tran t_done_1v2 when v(done)=0.5 rise=1 from=12u to=$&t_stop
 
 let read_0v0 = t_done_0v0 + 150n
 let read_1v2 = t_done_1v2 + 150n

@@ -18,6 +18,10 @@ from tester import trim  # noqa: E402
 from tester.procedure import Conversion, TesterError  # noqa: E402
 
 PERIOD = 50e-9
+# adc_normal.sp starts the 1.2 V conversion at 12 us. Each half takes 41 clocks of
+# preparation and its count, which the run allows 10% and 40 clocks beyond the prediction.
+FULL_SCALE_START = 12.2e-6
+PREPARE_CLOCKS = 41
 STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
 
@@ -52,7 +56,10 @@ def main():
     code = trim.choose_code(counts_default)
 
     # The trimmed part, 0 V and 1.2 V in normal mode
-    trimmed = run(run_dir / "trimmed", "benches/adc_normal.sp", includes, init, {"trim_code": code})
+    predicted = trim.predicted_counts(counts_default, code)
+    stop = FULL_SCALE_START + 2 * (PREPARE_CLOCKS + 1.1 * predicted + 40) * PERIOD
+    trimmed = run(run_dir / "trimmed", "benches/adc_normal.sp", includes, init,
+                  {"trim_code": code, "t_stop": f"{stop * 1e6:.1f}u"})
     zero, full = conversions(trimmed, "normal", [("0v0", 0.0), ("1v2", 1.2)], "adc_normal.sp")
     fs_counts = (full.total - zero.total) / 2
     if fs_counts <= 0:
@@ -65,7 +72,7 @@ def main():
 
     print(f"counts_default = {counts_default:.5g}")
     print(f"trim_code = {code}")
-    print(f"counts_predicted = {trim.predicted_counts(counts_default, code):.5g}")
+    print(f"counts_predicted = {predicted:.5g}")
     print(f"fs_counts = {fs_counts:g}")
     print(f"code_0v0 = {zero.code}")
     print(f"clip_low_0v0 = {zero.clip_low}")

@@ -44,6 +44,10 @@ The analog top ``ramp_adc`` (``spice/ramp_adc.spice``):
      - in
      - VDDD
      - from adc_ctrl
+   * - TRIM5 to TRIM0
+     - in
+     - VDDD
+     - slope trim code from adc_ctrl, static
    * - COMP
      - out
      - VDDD
@@ -66,6 +70,9 @@ The controller ``adc_ctrl`` (``rtl/adc_ctrl.sv``):
    * - comp
      - in
      - COMP, asynchronous, through a two-flop synchroniser
+   * - trim_code [5:0]
+     - in
+     - slope trim code, static, set by the tester
    * - swap, ramp_rst, ped_en, ramp_en, test_en
      - out
      - controls to ramp_adc
@@ -81,6 +88,9 @@ The controller ``adc_ctrl`` (``rtl/adc_ctrl.sv``):
    * - clip_low, clip_high
      - out
      - a half tripped at release or the code is at the bottom, a half ran to the end of its window
+   * - trim [5:0]
+     - out
+     - trim code to ramp_adc, 24 after reset, copied from trim_code on every idle clock and held from start to done
 
 Modes
 -----
