@@ -202,3 +202,18 @@ Zero constants
 --------------
 
 The zero constants take up the pedestal (about -20 mV), the synchroniser's two clocks and the comparator lag. The pedestal is a fixed voltage, so in counts it follows the slope, and the 0 V average moves from 17 counts at ff_hot to 23 at ss_cold in normal mode. Constants below the smallest average leave a few codes of offset at the other corners, which the calibration removes. A constant above it would hide the bottom of the range.
+
+Slope trim and reference
+------------------------
+
+Where the trim acts
+   The trim switches binary-weighted cap_cmim units (0.16 pF each, code 0 to 63, 20 pF at the default code 24) onto the ramp capacitor's bottom plate. A tap of a VREF divider at the op-amp input needed 126 switches and loaded VREF, and switches in the reference resistor would carry the reference current. The capacitor trim needs six switches, leaves every current unchanged and moves test mode with normal mode. An off unit's bottom plate floats, so it adds no leakage path to RAMP.
+
+Reference resistor drift
+   RREF is 115.2 kOhm of rppd in series with 9.9 kOhm of rhigh (7.8% of the string). Both resistors' second-order terms leave the slope about 0.2% low at both ends of -20 to 110 C, the least reachable with these two materials. ``signoff sim`` of ``gain_drift`` at tt on commit 42e38e2 gave -0.206% at -20 C and -0.225% at 110 C. A private .noise run of the reference path showed thermal and flicker noise from RREF, RTC and RPED.
+
+Test-mode slot too short
+   The first ``trim_measure`` gave the 0.2 V test-mode conversion 7 us, and its done came later, so the measure failed. The slots are now 10 us and 24 us.
+
+Comparator lag and bias
+   With the comparator biased from a copy of the reference current the lag at ss_cold is 45.3 ns at the trimmed slope, with state B at 52.1 ns. More bias does not help (x9 gave 49.2 ns in a private run). State B is limited by OUT2's fall to the low threshold of the VDDD level-down stage, and a three times wider M13 gave 44.0 ns in a private run.
