@@ -24,11 +24,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core_spice  # noqa: E402
-from ngspice_runs import (KIT, BenchError, deck, header_vdig, required, run_all,  # noqa: E402
-                          spiceinit, take)
+from ngspice_runs import (KIT, STDCELL, STDCELL_SPICE, BenchError, deck, header_vdig,  # noqa: E402
+                          required, run_all, spiceinit, take)
 
-STDCELL = "libs.ref/sg13g2_stdcell"
-STDCELL_SPICE = f"{STDCELL}/spice/sg13g2_stdcell.spice"
 STDCELL_LIBERTY = f"{STDCELL}/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 STDCELL_VERILOG = [f"{STDCELL}/verilog/sg13g2_stdcell.v", f"{STDCELL}/verilog/sg13g2_udp.v"]
 # The smallest table of the Liberty that covers the core's 6600 um2 of cells. Without wire

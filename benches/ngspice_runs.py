@@ -7,6 +7,8 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+STDCELL = "libs.ref/sg13g2_stdcell"
+STDCELL_SPICE = f"{STDCELL}/spice/sg13g2_stdcell.spice"
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from ngspice_runs import KIT, BenchError, deck, required, run_all, spiceinit, take  # noqa: E402
+from ngspice_runs import KIT, STDCELL_SPICE, BenchError, deck, required, run_all, spiceinit, take  # noqa: E402
 from tester import trim  # noqa: E402
 from tester.procedure import Conversion, TesterError  # noqa: E402
 
@@ -22,7 +22,6 @@ PERIOD = 50e-9
 # preparation and its count, which the run allows 10% and 40 clocks beyond the prediction.
 FULL_SCALE_START = 12.2e-6
 PREPARE_CLOCKS = 41
-STDCELL_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
 
 

@@ -69,17 +69,26 @@ foreach vin_level 0.05 0.6 1.15
   alter vvin dc = $vin_level
   alter vlevel dc = $vin_level
 
-* Static trips, the step swept slowly through zero in each swap state. As in
-* swap_offset the sweeps run at reltol 1e-3 to converge at ss_cold.
+* Static trips in each swap state, the step swept through zero in 0.5 mV and
+* then in 10 uV about the trip. As in swap_offset the sweeps run at reltol 1e-3
+* to converge at ss_cold.
   option reltol=1e-3
   alter vswap dc = 0
-  dc vstep -0.03 0.03 10u
+  dc vstep -0.03 0.03 0.5m
+  meas dc coarse_a find v(ramp) when v(comp)=$half rise=1
+  let fine_low = coarse_a - $vin_level - 1m
+  let fine_high = coarse_a - $vin_level + 1m
+  dc vstep $&fine_low $&fine_high 10u
   meas dc trip_a find v(ramp) when v(comp)=$half rise=1
   meas dc vin_a find v(vin) when v(comp)=$half rise=1
   set trip_a = $&trip_a
   set vin_a = $&vin_a
   alter vswap dc = $vdig_level
-  dc vstep -0.03 0.03 10u
+  dc vstep -0.03 0.03 0.5m
+  meas dc coarse_b find v(ramp) when v(comp)=$half fall=1
+  let fine_low = coarse_b - $vin_level - 1m
+  let fine_high = coarse_b - $vin_level + 1m
+  dc vstep $&fine_low $&fine_high 10u
   meas dc trip_b find v(ramp) when v(comp)=$half fall=1
   meas dc vin_b find v(vin) when v(comp)=$half fall=1
   set trip_b = $&trip_b
