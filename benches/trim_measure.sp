@@ -9,13 +9,13 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
 
 * VIN steps while the controller is idle
-vvin vin_src 0 pwl(0 0.2 19u 0.2 19.1u 0.8)
+vvin vin_src 0 pwl(0 0.2 11u 0.2 11.1u 0.8)
 
 * test mode and one start for each input
 vtest_mode test_mode 0 {vdig}
 vstart start 0 pwl(0 0
-+ 10.01u 0 10.011u {vdig} 10.21u {vdig} 10.211u 0
-+ 20.01u 0 20.011u {vdig} 20.21u {vdig} 20.211u 0)
++ 2.01u 0 2.011u {vdig} 2.21u {vdig} 2.211u 0
++ 12.01u 0 12.011u {vdig} 12.21u {vdig} 12.211u 0)
 
 xharness vdda vddd vin_src start test_mode
 + busy done count_a count_b code clip_low clip_high adc_harness trim_code={trim_code}
@@ -24,10 +24,10 @@ xharness vdda vddd vin_src start test_mode
 set num_threads=1
 save done count_a count_b code clip_low clip_high
 * A clipped test-mode conversion takes 466 clocks, 23.3 us.
-tran 10n 44u
+tran 10n 36u
 
-meas tran t_done_0v2 when v(done)=0.5 rise=1 from=10u to=20u
-meas tran t_done_0v8 when v(done)=0.5 rise=1 from=20u to=44u
+meas tran t_done_0v2 when v(done)=0.5 rise=1 from=2u to=12u
+meas tran t_done_0v8 when v(done)=0.5 rise=1 from=12u to=36u
 
 let read_0v2 = t_done_0v2 + 150n
 let read_0v8 = t_done_0v8 + 150n
