@@ -1,7 +1,8 @@
 # Comparator layout from the kit's MOS generators, run by make layout in build/layout
 
 set pitch 0.6
-set ports {INP INN COMP IBIAS VDDA VSSA VDDD VSSD}
+set halo 1.0
+set pad_size 1.2
 
 proc snap {value} {
     return [expr {round($value * 200) / 200.0}]
@@ -29,9 +30,9 @@ proc clear {w} {
     return [expr {$w / 2.0 + 0.82}]
 }
 
-# Width that row gives a list of devices
+# Width of a row, from the left edge of its first device to the right edge of its last
 proc span {devices} {
-    set total 0
+    set total -0.6
     foreach entry $devices {
         lassign $entry name model w l
         if {$name eq "gap"} {
@@ -56,20 +57,28 @@ proc tracks {y0 direction nets} {
     return $table
 }
 
-# Single-finger device centred on x y. The contacts sit further from the gate
-# than the kit's minimum, so that a drain or source strap on metal 2 clears a
-# gate's via pad by the metal 2 space. From 4 um up, via1 covers only the
-# quarter of each drain and source strip at the end where its strap leaves
-# (side), which keeps metal 2 off the rest of the finger.
-proc device {name model w l x y side} {
+# Single-finger device centred on x y, drain contact on the left. The contacts
+# sit further from the gate than the kit's minimum, so that a strap on metal 2
+# clears a gate's via pad by the metal 2 space. From 4 um up, via1 covers only
+# the quarter of each contact strip at the end where its strap leaves (1 up,
+# -1 down), which keeps metal 2 off the rest of the finger.
+proc device {name model w l x y left_side right_side} {
     global devcell
-    set vias 100
-    if {$w >= 4 && $side > 0} {set vias -25}
-    if {$w >= 4 && $side < 0} {set vias +25}
-    set key "$model $w $l $vias"
+    set vias {}
+    foreach side [list $left_side $right_side] {
+        if {$w < 4} {
+            lappend vias 100
+        } elseif {$side > 0} {
+            lappend vias -25
+        } else {
+            lappend vias +25
+        }
+    }
+    lassign $vias left right
+    set key "$model $w $l $left $right"
     if {![info exists devcell($key)]} {
         set devcell($key) [magic::gencell_makecell sg13g2::$model w $w l $l \
-            nf 1 guard 0 gate_to_diffcont [reach $model $l] viasrc $vias viadrn $vias]
+            nf 1 guard 0 gate_to_diffcont [reach $model $l] viadrn $left viasrc $right]
     }
     getcell $devcell($key) child 0 0 parent [snap $x] [snap $y]
     identify $name
@@ -85,34 +94,36 @@ proc strap {net x y0 y1} {
 }
 
 # A row of devices from x rightwards, on centre line y, with edges aligned on
-# side align. Each device entry is {name model w l drain gate source sides},
-# where sides gives the direction (1 up, -1 down) in which each of the three
-# terminals is strapped to its net's track in the table up or down, and
-# defaults to the row's. The drain and source straps clear a gate pad, so
-# any terminal can pass one. An entry {gap D} leaves D um.
-proc row {y x align up down sides devices} {
+# side align. Each device entry is {name model w l left gate right sides},
+# naming the nets on the left contact, the gate and the right contact, and
+# sides gives the direction (1 up, -1 down) in which each is strapped to its
+# net's track in the table up or down; it defaults to the row's. An entry
+# {gap D} leaves D um. Where two rows face one channel, a strap from the
+# upper row must end on a higher track than one from the lower row at the
+# same x, unless both carry the same net.
+proc row {x y align up down sides devices} {
     global extent
     set wmax 0
     foreach entry $devices {
         if {[lindex $entry 0] ne "gap"} {set wmax [expr {max($wmax, [lindex $entry 2])}]}
     }
     foreach entry $devices {
-        lassign $entry name model w l drain gate source own
+        lassign $entry name model w l left gate right own
         if {$name eq "gap"} {set x [expr {$x + $model}]; continue}
         if {$own eq ""} {set own $sides}
-        lassign $own drain_side gate_side source_side
+        lassign $own left_side gate_side right_side
         set w [expr {double($w)}]; set l [expr {double($l)}]
         set yc [expr {$y + $align * ($wmax - $w) / 2}]
         set contact [expr {$l / 2 + [reach $model $l]}]
         set half [expr {$contact + 0.15}]
         set xc [expr {$x + $half}]
-        device $name $model $w $l $xc $yc $drain_side
+        device $name $model $w $l $xc $yc $left_side $right_side
         set extent($name) [list [expr {$xc - $half}] [expr {$yc - $w / 2 - 0.4}] \
             [expr {$xc + $half}] [expr {$yc + $w / 2 + 0.4}]]
 
         set gate_pad [expr {$yc + $gate_side * ($w / 2 + 0.22)}]
         strap $gate $xc $gate_pad [dict get [expr {$gate_side > 0 ? $up : $down}] $gate]
-        foreach net [list $drain $source] side [list $drain_side $source_side] \
+        foreach net [list $left $right] side [list $left_side $right_side] \
                 at [list [expr {$xc - $contact}] [expr {$xc + $contact}]] {
             set start [expr {$w >= 4 ? $yc + $side * ($w / 2 - 0.5) : $yc}]
             strap $net $at $start [dict get [expr {$side > 0 ? $up : $down}] $net]
@@ -123,6 +134,11 @@ proc row {y x align up down sides devices} {
         rect m2 [expr {$xc - 0.1}] $far_pad [expr {$xc + 0.1}] [expr {$far_pad - $gate_side * 0.8}]
         set x [expr {$xc + $half + 0.6}]
     }
+}
+
+# Row centred on the pair axis, x = 0
+proc centred_row {y align up down sides devices} {
+    row [expr {-[span $devices] / 2}] $y $align $up $down $sides $devices
 }
 
 proc extent_of {names} {
@@ -137,8 +153,8 @@ proc extent_of {names} {
 }
 
 # Tap ring from the kit's procedure around some devices, side um beside them
-# and near um on the side towards y, which is where its far side lies. It is
-# tied by a via stack wherever a track of its net crosses its left side. A
+# and near um on the side away from y, which is where its far side lies. It
+# is tied by a via stack wherever a track of its net crosses its left side. A
 # thick-oxide ring's diffusion is widened inwards to 0.4 um, because the
 # marker that Magic grows over a bare ring is narrower than TGO.f allows.
 proc ring {draw net names side near y} {
@@ -169,141 +185,257 @@ proc ring {draw net names side near y} {
     }
 }
 
+# Centre of a group of placed devices, from their instances' bounding boxes
+proc centroid {names} {
+    set sum_x 0; set sum_y 0
+    foreach name $names {
+        select clear
+        select cell $name
+        lassign [select bbox] x1 y1 x2 y2
+        set sum_x [expr {$sum_x + ($x1 + $x2) / 2.0}]
+        set sum_y [expr {$sum_y + ($y1 + $y2) / 2.0}]
+    }
+    select clear
+    set count [llength $names]
+    return [list [expr {$sum_x / $count}] [expr {$sum_y / $count}]]
+}
+
+# Exit non-zero before any GDS is written, so that make fails
+proc common_centroid {first second} {
+    lassign [centroid $first] ax ay
+    lassign [centroid $second] bx by
+    if {abs($ax - $bx) > 0.003 || abs($ay - $by) > 0.003} {
+        puts stderr "comparator: centroid of $first at $ax $ay, of $second at $bx $by"
+        exit 1
+    }
+}
+
 file delete -force comparator.gds
 cellname rename "(UNNAMED)" comparator
 units microns
 drc off
 
-# The second stage and the output inverters stand in columns, PMOS over
-# NMOS, and every column joins drains or gates of one net across the channel
-# between them. OUT2, OUT3, COMP and D2 are then short tracks in that channel,
-# because these nodes carry little current and each fF on OUT2 costs about
-# 1.5 ns of decision lag at ss_cold. The PMOS column pitch is widened to the
-# NMOS one.
-set stage_p {
-    {M15 sg13_lv_pmos 1 0.13 COMP OUT3 VDDD}
-    {gap 3.5}
-    {M13 sg13_hv_pmos 2 0.45 OUT3 OUT2 VDDD}
-    {gap 5.45}
+# Every matched pair is placed as a cross quad over two rows, so that
+# mirroring about the pair axis (x = 0) exchanges M3 and M4, M5 and M6, M7
+# and M8, M11 and M12, and with them INP and INN, N1 and P1. Both halves of
+# each device then have their centroid on the axis, midway between the rows.
+set pmos_dummy_pair {sg13_hv_pmos 10 1 VDDA VDDA VDDA {1 1 1}}
+set pmos_dummy_low {sg13_hv_pmos 10 1 VDDA VDDA VDDA {-1 -1 -1}}
+set tail_row {
+    {DP5 sg13_hv_pmos 6 2 VDDA VDDA VDDA {1 1 1}}
+    {M2A sg13_hv_pmos 6 2 TAIL IBIAS VDDA}
+    {M1 sg13_hv_pmos 4 2 IBIAS IBIAS VDDA}
+    {M2B sg13_hv_pmos 6 2 VDDA IBIAS TAIL {1 -1 -1}}
+    {DP6 sg13_hv_pmos 6 2 VDDA VDDA VDDA {1 1 1}}
+}
+set pair_top [list [list DP1 {*}$pmos_dummy_pair] \
+    {M3A sg13_hv_pmos 10 1 N1 INP TAIL {-1 1 1}} \
+    {M3B sg13_hv_pmos 10 1 N1 INP TAIL {-1 1 1}} \
+    {gap 1.2} \
+    {M4A sg13_hv_pmos 10 1 TAIL INN P1 {1 1 -1}} \
+    {M4B sg13_hv_pmos 10 1 TAIL INN P1 {1 1 -1}} \
+    [list DP2 {*}$pmos_dummy_pair]]
+set pair_bottom [list [list DP3 {*}$pmos_dummy_low] \
+    {M4C sg13_hv_pmos 10 1 TAIL INN P1 {-1 -1 1}} \
+    {M4D sg13_hv_pmos 10 1 TAIL INN P1 {-1 -1 1}} \
+    {gap 1.2} \
+    {M3C sg13_hv_pmos 10 1 N1 INP TAIL {1 -1 -1}} \
+    {M3D sg13_hv_pmos 10 1 N1 INP TAIL {1 -1 -1}} \
+    [list DP4 {*}$pmos_dummy_low]]
+set mirror_row {
     {DP7 sg13_hv_pmos 2.1 0.7 VDDA VDDA VDDA {1 1 1}}
-    {gap 0.3}
-    {M9A sg13_hv_pmos 2.1 0.7 D2 D2 VDDA {-1 1 1}}
-    {gap 0.3}
-    {M10A sg13_hv_pmos 2.1 0.7 OUT2 D2 VDDA {-1 1 1}}
-    {gap 0.3}
-    {M10B sg13_hv_pmos 2.1 0.7 OUT2 D2 VDDA {-1 1 1}}
-    {gap 0.3}
-    {M9B sg13_hv_pmos 2.1 0.7 D2 D2 VDDA {-1 1 1}}
-    {gap 0.3}
+    {M9A sg13_hv_pmos 2.1 0.7 VDDA D2 D2 {1 -1 -1}}
+    {M10A sg13_hv_pmos 2.1 0.7 VDDA D2 OUT2 {1 -1 -1}}
+    {M10B sg13_hv_pmos 2.1 0.7 OUT2 D2 VDDA {-1 -1 1}}
+    {M9B sg13_hv_pmos 2.1 0.7 D2 D2 VDDA {-1 -1 1}}
     {DP8 sg13_hv_pmos 2.1 0.7 VDDA VDDA VDDA {1 1 1}}
 }
-set stage_n {
-    {M16 sg13_lv_nmos 0.5 0.13 COMP OUT3 VSSD {1 1 -1}}
+set nmos_dummy {sg13_hv_nmos 1 3 VSSA VSSA VSSA {1 1 1}}
+set loads_top [list [list DN1 {*}$nmos_dummy] \
+    {M5A sg13_hv_nmos 1 3 N1 N1 VSSA {-1 -1 1}} \
+    {M7A sg13_hv_nmos 0.67 3 N1 P1 VSSA {-1 -1 1}} \
+    {M12A sg13_hv_nmos 1 1 OUT2 N1 VSSA {1 -1 1}} \
+    {M11A sg13_hv_nmos 1 1 VSSA P1 D2 {1 -1 1}} \
+    {M8A sg13_hv_nmos 0.67 3 VSSA N1 P1 {1 -1 -1}} \
+    {M6A sg13_hv_nmos 1 3 VSSA P1 P1 {1 -1 -1}} \
+    [list DN2 {*}$nmos_dummy]]
+set nmos_dummy_low {sg13_hv_nmos 1 3 VSSA VSSA VSSA {-1 -1 -1}}
+set loads_bottom [list [list DN3 {*}$nmos_dummy_low] \
+    {M6B sg13_hv_nmos 1 3 VSSA P1 P1 {-1 1 1}} \
+    {M8B sg13_hv_nmos 0.67 3 VSSA N1 P1 {-1 1 1}} \
+    {M11B sg13_hv_nmos 1 1 VSSA P1 D2 {-1 1 -1}} \
+    {M12B sg13_hv_nmos 1 1 OUT2 N1 VSSA {-1 1 -1}} \
+    {M7B sg13_hv_nmos 0.67 3 N1 P1 VSSA {1 1 -1}} \
+    {M5B sg13_hv_nmos 1 3 N1 N1 VSSA {1 1 -1}} \
+    [list DN4 {*}$nmos_dummy_low]]
+
+# Output inverters, NMOS over PMOS with OUT2, OUT3 and COMP in the channel
+# between them; the 3.5 um gap keeps the thin-oxide devices out of the
+# thick-oxide marker
+set output_n {
+    {M14 sg13_hv_nmos 0.5 0.45 OUT3 OUT2 VSSD {-1 -1 1}}
     {gap 3.5}
-    {M14 sg13_hv_nmos 0.5 0.45 OUT3 OUT2 VSSD {1 1 -1}}
-    {gap 5.3}
-    {DN3 sg13_hv_nmos 1 1 VSSA VSSA VSSA {-1 -1 -1}}
-    {M11A sg13_hv_nmos 1 1 D2 P1 VSSA}
-    {M12A sg13_hv_nmos 1 1 OUT2 N1 VSSA}
-    {M12B sg13_hv_nmos 1 1 OUT2 N1 VSSA}
-    {M11B sg13_hv_nmos 1 1 D2 P1 VSSA}
-    {DN4 sg13_hv_nmos 1 1 VSSA VSSA VSSA {-1 -1 -1}}
-    {gap 0.6}
+    {M16 sg13_lv_nmos 0.5 0.13 COMP OUT3 VSSD {-1 -1 1}}
 }
-set loads_n {
-    {DN1 sg13_hv_nmos 1 3 VSSA VSSA VSSA {-1 -1 -1}}
-    {M5A sg13_hv_nmos 1 3 N1 N1 VSSA}
-    {M6A sg13_hv_nmos 1 3 P1 P1 VSSA}
-    {M7A sg13_hv_nmos 0.67 3 N1 P1 VSSA}
-    {M8A sg13_hv_nmos 0.67 3 P1 N1 VSSA}
-    {M8B sg13_hv_nmos 0.67 3 P1 N1 VSSA}
-    {M7B sg13_hv_nmos 0.67 3 N1 P1 VSSA}
-    {M6B sg13_hv_nmos 1 3 P1 P1 VSSA}
-    {M5B sg13_hv_nmos 1 3 N1 N1 VSSA}
-    {DN2 sg13_hv_nmos 1 3 VSSA VSSA VSSA {-1 -1 -1}}
+set output_p {
+    {M13 sg13_hv_pmos 6 0.45 OUT3 OUT2 VDDD {1 1 -1}}
+    {gap 3.5}
+    {M15 sg13_lv_pmos 1 0.13 COMP OUT3 VDDD {1 1 -1}}
 }
 
-# input pair ABBA over BAAB, with the tail mirror beside its lower row
-set dummy_p {sg13_hv_pmos 10 1 VDDA VDDA VDDA}
-set a {sg13_hv_pmos 10 1 N1 INP TAIL}
-set b {sg13_hv_pmos 10 1 P1 INN TAIL}
-set pair_top [list [list DP1 {*}$dummy_p] [list M3A {*}$a] [list M4A {*}$b] \
-    [list M4B {*}$b] [list M3B {*}$a] [list DP2 {*}$dummy_p]]
-set pair_bottom [list [list DP3 {*}$dummy_p {1 1 1}] [list M4C {*}$b] [list M3C {*}$a] \
-    [list M3D {*}$a] [list M4D {*}$b] [list DP4 {*}$dummy_p {1 1 1}] {gap 1} \
-    {DP5 sg13_hv_pmos 6 2 VDDA VDDA VDDA {1 1 1}} \
-    {M2A sg13_hv_pmos 6 2 TAIL IBIAS VDDA} \
-    {M1 sg13_hv_pmos 4 2 IBIAS IBIAS VDDA} \
-    {M2B sg13_hv_pmos 6 2 TAIL IBIAS VDDA} \
-    {DP6 sg13_hv_pmos 6 2 VDDA VDDA VDDA {1 1 1}}]
+# Rows and channels, from the top down
+set tail_y 0
+set top_channel [tracks [expr {$tail_y + [clear 6]}] 1 {VDDA}]
+set tail_below [tracks [expr {$tail_y - [clear 6]}] -1 {IBIAS - TAIL}]
+set pair_above [tracks [expr {$tail_y - [clear 6]}] -1 {IBIAS - TAIL VDDA INP INN}]
+dict set pair_above INN [dict get $pair_above INP]
+set top_y [expr {[dict get $pair_above INP] - [clear 10]}]
 
-# NMOS row, the tracks below it and those of the channel above it. Over the
-# loads the channel holds N1, P1 and the input pair's lower gates, and at the
-# same heights over the second stage its own nets, ordered so that no two
-# neighbours run side by side. Nets that share a height stay apart in x.
-set x0 2
-set nmos_y 10
-set nmos_below [tracks [expr {$nmos_y - [clear 1]}] -1 {N1 - P1 - VSSA VSSD}]
-set channel [tracks [expr {$nmos_y + [clear 1]}] 1 {N1 - P1 INP INN IBIAS}]
-set stage_channel [tracks [expr {$nmos_y + [clear 1]}] 1 {COMP OUT2 OUT3 D2}]
-row $nmos_y $x0 1 $stage_channel $nmos_below {1 -1 -1} $stage_n
-row $nmos_y [expr {$x0 + [span $stage_n]}] 1 $channel $nmos_below {1 -1 -1} $loads_n
+set middle_channel [tracks [expr {$top_y - [clear 10]}] -1 {N1 - P1}]
+set bottom_y [expr {[dict get $middle_channel P1] - [clear 10]}]
 
-# second stage and output PMOS
-set stage_y [expr {$nmos_y + 5.4}]
-set stage_above [tracks [expr {$stage_y + [clear 2]}] 1 {D2 VDDA VDDD}]
-row $stage_y $x0 -1 $stage_above $stage_channel {-1 -1 1} $stage_p
+set gate_channel [tracks [expr {$bottom_y - [clear 10]}] -1 {TAIL INP INN VDDA}]
+set mirror_y [expr {[dict get $gate_channel VDDA] - [clear 2.1]}]
 
-# input pair and tail mirror, centred over the loads
-lassign [extent_of {DN1 DN2}] left - right -
-set pair_x [expr {($left + $right - [span $pair_top] + 0.6) / 2}]
-set bottom_y [expr {$nmos_y + 9.5}]
-set bottom_above [tracks [expr {$bottom_y + [clear 10]}] 1 {N1 TAIL P1 VDDA IBIAS}]
-row $bottom_y $pair_x 1 $bottom_above $channel {1 -1 1} $pair_bottom
-set top_y [expr {$bottom_y + 2 * [clear 10] + $pitch * 9}]
-set top_below [tracks [expr {$top_y - [clear 10]}] -1 {N1 TAIL P1 VDDA}]
-set top_above [tracks [expr {$top_y + [clear 10]}] 1 {INP INN VDDA}]
-row $top_y $pair_x 1 $top_above $top_below {-1 1 -1} $pair_top
+# Between the mirror row and the loads, the well of the one and the
+# substrate ring of the other
+set mirror_below [tracks [expr {$mirror_y - [clear 2.1]}] -1 {D2 OUT2}]
+set well_bottom [expr {$mirror_y - 1.05 - 0.4 - 0.75}]
+set loads_ring_top [expr {$well_bottom - 0.77 - 0.62 - 0.4}]
+set loads_above [dict create VSSA [expr {$loads_ring_top - 0.6}] \
+    D2 [dict get $mirror_below D2] OUT2 [dict get $mirror_below OUT2]]
+set loads_top_y [expr {[dict get $loads_above VSSA] - [clear 1]}]
 
-# wells and tap rings
-set stage_top [expr {$stage_y + [clear 2] + 2}]
-ring nwell_draw VDDD M15 1 0.75 $stage_top
-ring hvnwell_draw VDDD M13 1.2 0.75 $stage_top
-ring hvnwell_draw VDDA {DP7 DP8} 1.2 0.75 $stage_top
-ring hvnwell_draw VDDA {DP1 DP3 DP6} 1.2 0.75 [expr {$top_y + [clear 10] + 2}]
-set nmos_bottom [expr {$nmos_y - [clear 1] - 3.5}]
-ring subconn_guard_draw VSSA M16 1 0.75 $nmos_bottom
-ring hvsubconn_guard_draw VSSA {M14 DN2} 1.2 0.75 $nmos_bottom
+set loads_upper [tracks [expr {$loads_top_y - [clear 1]}] -1 {P1 - N1}]
+set loads_lower [tracks [expr {[dict get $loads_upper N1] - $pitch}] -1 {N1 - P1}]
+set loads_bottom_y [expr {[dict get $loads_lower P1] - [clear 1]}]
+set loads_below [tracks [expr {$loads_bottom_y - [clear 1]}] -1 {D2 VSSA}]
+dict set loads_below OUT2 [dict get $loads_below D2]
+set loads_ring_bottom [expr {[dict get $loads_below VSSA] - 0.6}]
 
-# One metal 4 spine for each net, near the mean of its straps and at least
-# 2 um from the next, joins every metal 3 track of that net
+set output_ring_top [expr {$loads_ring_bottom - 1.0}]
+set output_above [tracks [expr {$output_ring_top - 0.6}] -1 {VSSA VSSD}]
+set output_n_y [expr {[dict get $output_above VSSD] - [clear 0.5]}]
+set output_channel [tracks [expr {$output_n_y - [clear 0.5]}] -1 {OUT2 OUT3 COMP}]
+set output_p_y [expr {min([dict get $output_channel COMP] - [clear 6], $output_n_y - 7.3)}]
+set output_below [tracks [expr {$output_p_y - [clear 6]}] -1 {VDDD}]
+set output_ring_bottom [expr {[dict get $output_below VDDD] - 0.6}]
+
+centred_row $tail_y 0 $top_channel $tail_below {-1 -1 1} $tail_row
+centred_row $top_y 0 $pair_above $middle_channel {} $pair_top
+centred_row $bottom_y 0 $middle_channel $gate_channel {} $pair_bottom
+centred_row $mirror_y 0 $gate_channel $mirror_below {} $mirror_row
+centred_row $loads_top_y 1 $loads_above $loads_upper {} $loads_top
+centred_row $loads_bottom_y -1 $loads_lower $loads_below {} $loads_bottom
+
+# The output inverters sit right of the axis, M14 and M13 under the OUT2 spine
+set output_x 1.6
+row $output_x $output_n_y 0 $output_above $output_channel {} $output_n
+row $output_x $output_p_y 1 $output_channel $output_below {} $output_p
+
+# Matched pairs
+common_centroid {M3A M3B M3C M3D} {M4A M4B M4C M4D}
+common_centroid {M5A M5B} {M6A M6B}
+common_centroid {M7A M7B} {M8A M8B}
+common_centroid {M11A M11B} {M12A M12B}
+common_centroid {M9A M9B} {M10A M10B}
+common_centroid {M1} {M2A M2B}
+
+# Wells and tap rings
+set pmos_all {DP1 DP3 DP5 DP6 DP7 DP8}
+ring hvnwell_draw VDDA $pmos_all 1.2 0.75 [expr {[dict get $top_channel VDDA] + 0.6}]
+ring hvsubconn_guard_draw VSSA {DN1 DN2 DN3 DN4} 1.2 \
+    [expr {$loads_ring_top - [lindex [extent_of {DN1}] 3]}] $loads_ring_bottom
+ring hvsubconn_guard_draw VSSA M14 1 0.75 $output_ring_top
+ring subconn_guard_draw VSSA M16 1 0.75 $output_ring_top
+ring hvnwell_draw VDDD M13 1 0.75 $output_ring_bottom
+ring nwell_draw VDDD M15 1 0.75 $output_ring_bottom
+
+# Spines on metal 4, each at a fixed offset from the pair axis. Mirrored
+# nets take mirrored places. A spine joins the tracks of its net between
+# its ends (top and bottom, in um), and one that ends at the cell's edge
+# stops on its port's pad.
+set spine_in 2.4
+set spine_first 4.8
+set spine_second 1.2
+set spines [list \
+    INP -$spine_in top [dict get $gate_channel INP] \
+    INN $spine_in top [dict get $gate_channel INN] \
+    IBIAS 0 top [dict get $pair_above IBIAS] \
+    VDDA -7.2 top [dict get $top_channel VDDA] \
+    TAIL 0 [dict get $pair_above TAIL] [dict get $gate_channel TAIL] \
+    N1 -$spine_first [dict get $middle_channel N1] [dict get $loads_lower N1] \
+    P1 $spine_first [dict get $middle_channel P1] [dict get $loads_lower P1] \
+    D2 -$spine_second [dict get $mirror_below D2] [dict get $loads_below D2] \
+    OUT2 $spine_second [dict get $mirror_below OUT2] [dict get $output_channel OUT2] \
+    VSSA -3.6 [dict get $loads_below VSSA] bottom \
+    VSSD 4.4 [dict get $output_above VSSD] bottom \
+    COMP 9.2 [dict get $output_channel COMP] bottom \
+    VDDD 0.4 [dict get $output_below VDDD] bottom]
+
+# Metal 3 tracks, each from its first strap, tie or spine to its last
 foreach key [array names track] {
     lassign [split $key ,] net y
-    lappend strap_x($net) {*}$track($key)
-}
-foreach net [array names strap_x] {
-    lappend order [list [expr {[tcl::mathop::+ {*}$strap_x($net)] / [llength $strap_x($net)]}] $net]
-}
-set x -1e9
-foreach entry [lsort -real -index 0 $order] {
-    lassign $entry centre net
-    set x [snap [expr {max($centre, $x + 2)}]]
-    set ends {}
-    foreach key [array names track $net,*] {
-        set y [lindex [split $key ,] 1]
-        set xs [lsort -real [concat $track($key) $x]]
-        set x1 [expr {min([lindex $xs 0] - 0.25, $x - 0.4)}]
-        set x2 [expr {max([lindex $xs end] + 0.25, $x + 0.4)}]
-        rect m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
-        cut via3 $x $y
-        lappend ends $y
+    set xs $track($key)
+    foreach {name x top bottom} $spines {
+        set high [expr {$top eq "top" ? 1e9 : $top}]
+        set low [expr {$bottom eq "bottom" ? -1e9 : $bottom}]
+        if {$name eq $net && $y <= $high + 0.01 && $y >= $low - 0.01} {
+            lappend xs $x
+            cut via3 $x $y
+            lappend joined($name) $y
+        }
     }
-    set ends [lsort -real $ends]
-    rect m4 [expr {$x - 0.15}] [expr {[lindex $ends 0] - 0.25}] [expr {$x + 0.15}] [expr {[lindex $ends end] + 0.25}]
-    label $net c metal4
-    set index [lsearch $ports $net]
-    if {$index >= 0} {port make [expr {$index + 1}]}
+    set xs [lsort -real $xs]
+    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.1}]
 }
+
+# Outline: everything drawn so far, with a halo that keeps every well off the edge
+select top cell
+lassign [select bbox] left bottom right top
+select clear
+set left [snap [expr {$left - $halo}]]
+set right [snap [expr {$right + $halo}]]
+set bottom [snap [expr {$bottom - $halo}]]
+set top [snap [expr {$top + $halo}]]
+
+foreach {name x high low} $spines {
+    set ends [lsort -real $joined($name)]
+    set y1 [expr {[lindex $ends 0] - 0.25}]
+    set y2 [expr {[lindex $ends end] + 0.25}]
+    if {$high eq "top"} {set y2 $top}
+    if {$low eq "bottom"} {set y1 $bottom}
+    rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+}
+
+# Ports: pads of metal 3 and 4 on the edge, in the schematic's order, each
+# with a via3 array under its label
+set index 1
+foreach name {INP INN COMP IBIAS VDDA VSSA VDDD VSSD} {
+    set at [lsearch -exact $spines $name]
+    lassign [lrange $spines $at end] - x high
+    set half [expr {$pad_size / 2}]
+    if {$high eq "top"} {
+        set y1 [expr {$top - $pad_size}]; set y2 $top
+    } else {
+        set y1 $bottom; set y2 [expr {$bottom + $pad_size}]
+    }
+    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect m4 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    rect via3 [expr {$x - $half + 0.2}] [expr {$y1 + 0.2}] [expr {$x + $half - 0.2}] [expr {$y2 - 0.2}]
+    box values [snap [expr {$x - $half}]] [snap $y1] [snap [expr {$x + $half}]] [snap $y2]
+    label $name c metal4
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+
+# Abutment box, written as prBoundary
+box values $left $bottom $right $top
+units internal
+property FIXED_BBOX [box values]
+units microns
 
 select top cell
 writeall force

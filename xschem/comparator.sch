@@ -96,12 +96,14 @@ C {lab_pin.sym} 520 490 0 1 {name=l46 lab=OUT2}
 C {lab_pin.sym} 520 550 0 1 {name=l47 lab=VSSA}
 C {lab_pin.sym} 520 520 0 1 {name=l48 lab=VSSA}
 T {output on VDDD} 940 10 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 100 0 0 {name=M13 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 100 0 0 {name=M13 l=0.45u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 100 0 0 {name=l49 lab=OUT2}
 C {lab_pin.sym} 1020 70 0 1 {name=l50 lab=VDDD}
 C {lab_pin.sym} 1020 130 0 1 {name=l51 lab=OUT3}
 C {lab_pin.sym} 1020 100 0 1 {name=l52 lab=VDDD}
-T {thick oxide, its gate sees VDDA} 1070 80 0 0 0 0.2 0.2 {}
+T {thick oxide, its gate sees VDDA.
+6 um wide for less lag at ss_cold
+(45.4 ns at 2 um, 44.0 ns at 6 um)} 1070 60 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 220 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 220 0 0 {name=l53 lab=OUT2}
 C {lab_pin.sym} 1020 190 0 1 {name=l54 lab=OUT3}
