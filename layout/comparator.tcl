@@ -141,6 +141,12 @@ proc centred_row {y align up down sides devices} {
     row [expr {-[span $devices] / 2}] $y $align $up $down $sides $devices
 }
 
+# Single device centred on the output corner's axis
+proc corner_row {y up down devices} {
+    global corner_x
+    row [expr {$corner_x - [span $devices] / 2}] $y 0 $up $down {} $devices
+}
+
 proc extent_of {names} {
     global extent
     lassign $extent([lindex $names 0]) x1 y1 x2 y2
@@ -269,19 +275,14 @@ set loads_bottom [list [list DN3 {*}$nmos_dummy_low] \
     {M5B sg13_hv_nmos 1 3 N1 N1 VSSA {1 1 -1}} \
     [list DN4 {*}$nmos_dummy_low]]
 
-# Output inverters, NMOS over PMOS with OUT2, OUT3 and COMP in the channel
-# between them; the 3.5 um gap keeps the thin-oxide devices out of the
-# thick-oxide marker
-set output_n {
-    {M14 sg13_hv_nmos 0.5 0.45 OUT3 OUT2 VSSD {-1 -1 1}}
-    {gap 3.5}
-    {M16 sg13_lv_nmos 0.5 0.13 COMP OUT3 VSSD {-1 -1 1}}
-}
-set output_p {
-    {M13 sg13_hv_pmos 6 0.45 OUT3 OUT2 VDDD {1 1 -1}}
-    {gap 3.5}
-    {M15 sg13_lv_pmos 1 0.13 COMP OUT3 VDDD {1 1 -1}}
-}
+# Output inverters, stacked in the corner right of the pair's well from the
+# bottom up: M13, M14, M16, M15. OUT2 and OUT3 share the channel between M13
+# and M14, VSSD the one between M14 and M16, and OUT3 and COMP the one
+# between M16 and M15, which keeps OUT3 short.
+set level_p {{M13 sg13_hv_pmos 6 0.45 OUT3 OUT2 VDDD {1 1 -1}}}
+set level_n {{M14 sg13_hv_nmos 0.5 0.45 OUT3 OUT2 VSSD {-1 -1 1}}}
+set logic_n {{M16 sg13_lv_nmos 0.5 0.13 COMP OUT3 VSSD {1 1 -1}}}
+set logic_p {{M15 sg13_lv_pmos 1 0.13 COMP OUT3 VDDD {-1 -1 1}}}
 
 # Rows and channels, from the top down
 set tail_y 0
@@ -299,7 +300,7 @@ set mirror_y [expr {[dict get $gate_channel VDDA] - [clear 2.1]}]
 
 # Between the mirror row and the loads, the well of the one and the
 # substrate ring of the other
-set mirror_below [tracks [expr {$mirror_y - [clear 2.1]}] -1 {D2 OUT2}]
+set mirror_below [tracks [expr {$mirror_y - [clear 2.1]}] -1 {D2 - OUT2}]
 set well_bottom [expr {$mirror_y - 1.05 - 0.4 - 0.75}]
 set loads_ring_top [expr {$well_bottom - 0.77 - 0.62 - 0.4}]
 set loads_above [dict create VSSA [expr {$loads_ring_top - 0.6}] \
@@ -313,13 +314,25 @@ set loads_below [tracks [expr {$loads_bottom_y - [clear 1]}] -1 {D2 VSSA}]
 dict set loads_below OUT2 [dict get $loads_below D2]
 set loads_ring_bottom [expr {[dict get $loads_below VSSA] - 0.6}]
 
-set output_ring_top [expr {$loads_ring_bottom - 1.0}]
-set output_above [tracks [expr {$output_ring_top - 0.6}] -1 {VSSA VSSD}]
-set output_n_y [expr {[dict get $output_above VSSD] - [clear 0.5]}]
-set output_channel [tracks [expr {$output_n_y - [clear 0.5]}] -1 {OUT2 OUT3 COMP}]
-set output_p_y [expr {min([dict get $output_channel COMP] - [clear 6], $output_n_y - 7.3)}]
-set output_below [tracks [expr {$output_p_y - [clear 6]}] -1 {VDDD}]
-set output_ring_bottom [expr {[dict get $output_below VDDD] - 0.6}]
+# The corner starts NW.f1 (0.62 um) above the loads' substrate ring. Between
+# the NMOS and the PMOS of one inverter, 7.3 um leave that space between the
+# well and the NMOS ring.
+set corner_x 14.8
+set level_ring_bottom [expr {$loads_ring_top + 0.15 + 0.62 + 0.77 + 0.2}]
+set level_below [tracks [expr {$level_ring_bottom + 0.6}] 1 {VDDD}]
+set level_p_y [expr {[dict get $level_below VDDD] + [clear 6]}]
+set level_channel [tracks [expr {$level_p_y + [clear 6]}] 1 {OUT2 - OUT3}]
+set level_n_y [expr {max([dict get $level_channel OUT3] + [clear 0.5], $level_p_y + 7.3)}]
+set level_above [tracks [expr {$level_n_y + [clear 0.5]}] 1 {VSSD VSSA}]
+set level_ring_top [expr {[dict get $level_above VSSA] + 0.6}]
+
+set logic_ring_bottom [expr {$level_ring_top + 1.0}]
+set logic_below [tracks [expr {$logic_ring_bottom + 0.6}] 1 {VSSA VSSD}]
+set logic_n_y [expr {[dict get $logic_below VSSD] + [clear 0.5]}]
+set logic_channel [tracks [expr {$logic_n_y + [clear 0.5]}] 1 {OUT3 COMP}]
+set logic_p_y [expr {max([dict get $logic_channel COMP] + [clear 1], $logic_n_y + 4.6)}]
+set logic_above [tracks [expr {$logic_p_y + [clear 1]}] 1 {VDDD}]
+set logic_ring_top [expr {[dict get $logic_above VDDD] + 0.6}]
 
 centred_row $tail_y 0 $top_channel $tail_below {-1 -1 1} $tail_row
 centred_row $top_y 0 $pair_above $middle_channel {} $pair_top
@@ -328,10 +341,10 @@ centred_row $mirror_y 0 $gate_channel $mirror_below {} $mirror_row
 centred_row $loads_top_y 1 $loads_above $loads_upper {} $loads_top
 centred_row $loads_bottom_y -1 $loads_lower $loads_below {} $loads_bottom
 
-# The output inverters sit right of the axis, M14 and M13 under the OUT2 spine
-set output_x 1.6
-row $output_x $output_n_y 0 $output_above $output_channel {} $output_n
-row $output_x $output_p_y 1 $output_channel $output_below {} $output_p
+corner_row $level_p_y $level_channel $level_below $level_p
+corner_row $level_n_y $level_above $level_channel $level_n
+corner_row $logic_n_y $logic_channel $logic_below $logic_n
+corner_row $logic_p_y $logic_above $logic_channel $logic_p
 
 # Matched pairs
 common_centroid {M3A M3B M3C M3D} {M4A M4B M4C M4D}
@@ -346,10 +359,10 @@ set pmos_all {DP1 DP3 DP5 DP6 DP7 DP8}
 ring hvnwell_draw VDDA $pmos_all 1.2 0.75 [expr {[dict get $top_channel VDDA] + 0.6}]
 ring hvsubconn_guard_draw VSSA {DN1 DN2 DN3 DN4} 1.2 \
     [expr {$loads_ring_top - [lindex [extent_of {DN1}] 3]}] $loads_ring_bottom
-ring hvsubconn_guard_draw VSSA M14 1 0.75 $output_ring_top
-ring subconn_guard_draw VSSA M16 1 0.75 $output_ring_top
-ring hvnwell_draw VDDD M13 1 0.75 $output_ring_bottom
-ring nwell_draw VDDD M15 1 0.75 $output_ring_bottom
+ring hvnwell_draw VDDD M13 1 0.75 $level_ring_bottom
+ring hvsubconn_guard_draw VSSA M14 1 0.75 $level_ring_top
+ring subconn_guard_draw VSSA M16 1 0.75 $logic_ring_bottom
+ring nwell_draw VDDD M15 1 0.75 $logic_ring_top
 
 # Spines on metal 4, each at a fixed offset from the pair axis. Mirrored
 # nets take mirrored places. A spine joins the tracks of its net between
@@ -367,27 +380,34 @@ set spines [list \
     N1 -$spine_first [dict get $middle_channel N1] [dict get $loads_lower N1] \
     P1 $spine_first [dict get $middle_channel P1] [dict get $loads_lower P1] \
     D2 -$spine_second [dict get $mirror_below D2] [dict get $loads_below D2] \
-    OUT2 $spine_second [dict get $mirror_below OUT2] [dict get $output_channel OUT2] \
+    OUT2 $spine_second [dict get $mirror_below OUT2] [dict get $loads_below OUT2] \
     VSSA -3.6 [dict get $loads_below VSSA] bottom \
-    VSSD 4.4 [dict get $output_above VSSD] bottom \
-    COMP 9.2 [dict get $output_channel COMP] bottom \
-    VDDD 0.4 [dict get $output_below VDDD] bottom]
+    OUT2 [expr {$corner_x - 2.4}] [dict get $level_channel OUT2] [dict get $mirror_below OUT2] \
+    OUT3 $corner_x [dict get $logic_channel OUT3] [dict get $level_channel OUT3] \
+    VSSD [expr {$corner_x - 1.5}] top [dict get $level_above VSSD] \
+    VDDD [expr {$corner_x + 1.5}] top [dict get $level_below VDDD] \
+    VSSA [expr {$corner_x - 3.0}] [dict get $logic_below VSSA] [dict get $loads_above VSSA]]
 
-# Metal 3 tracks, each from its first strap, tie or spine to its last
+# Metal 3 tracks, each from its first strap, tie or spine to its last, and
+# at least 0.8 um long for the minimum metal 3 area
 foreach key [array names track] {
     lassign [split $key ,] net y
     set xs $track($key)
+    set index 0
     foreach {name x top bottom} $spines {
         set high [expr {$top eq "top" ? 1e9 : $top}]
         set low [expr {$bottom eq "bottom" ? -1e9 : $bottom}]
         if {$name eq $net && $y <= $high + 0.01 && $y >= $low - 0.01} {
             lappend xs $x
             cut via3 $x $y
-            lappend joined($name) $y
+            lappend joined($index) $y
         }
+        incr index
     }
     set xs [lsort -real $xs]
-    rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.25}] [expr {$y + 0.1}]
+    set x1 [expr {[lindex $xs 0] - 0.25}]
+    set x2 [expr {max([lindex $xs end] + 0.25, $x1 + 0.8)}]
+    rect m3 $x1 [expr {$y - 0.1}] $x2 [expr {$y + 0.1}]
 }
 
 # Outline: everything drawn so far, with a halo that keeps every well off the edge
@@ -399,31 +419,38 @@ set right [snap [expr {$right + $halo}]]
 set bottom [snap [expr {$bottom - $halo}]]
 set top [snap [expr {$top + $halo}]]
 
+set index 0
 foreach {name x high low} $spines {
-    set ends [lsort -real $joined($name)]
+    set ends [lsort -real $joined($index)]
     set y1 [expr {[lindex $ends 0] - 0.25}]
     set y2 [expr {[lindex $ends end] + 0.25}]
-    if {$high eq "top"} {set y2 $top}
-    if {$low eq "bottom"} {set y1 $bottom}
+    set half [expr {$pad_size / 2}]
+    if {$high eq "top"} {
+        set y2 $top
+        set pad($name) [list [expr {$x - $half}] [expr {$top - $pad_size}] [expr {$x + $half}] $top]
+    }
+    if {$low eq "bottom"} {
+        set y1 $bottom
+        set pad($name) [list [expr {$x - $half}] $bottom [expr {$x + $half}] [expr {$bottom + $pad_size}]]
+    }
     rect m4 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+    incr index
 }
+
+# COMP leaves on its own track to the right edge, which keeps it short
+set comp_y [dict get $logic_channel COMP]
+set pad(COMP) [list [expr {$right - $pad_size}] [expr {$comp_y - $pad_size / 2}] $right [expr {$comp_y + $pad_size / 2}]]
+rect m3 [expr {$corner_x - 1}] [expr {$comp_y - 0.1}] [expr {$right - $pad_size / 2}] [expr {$comp_y + 0.1}]
 
 # Ports: pads of metal 3 and 4 on the edge, in the schematic's order, each
 # with a via3 array under its label
 set index 1
 foreach name {INP INN COMP IBIAS VDDA VSSA VDDD VSSD} {
-    set at [lsearch -exact $spines $name]
-    lassign [lrange $spines $at end] - x high
-    set half [expr {$pad_size / 2}]
-    if {$high eq "top"} {
-        set y1 [expr {$top - $pad_size}]; set y2 $top
-    } else {
-        set y1 $bottom; set y2 [expr {$bottom + $pad_size}]
-    }
-    rect m3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect m4 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-    rect via3 [expr {$x - $half + 0.2}] [expr {$y1 + 0.2}] [expr {$x + $half - 0.2}] [expr {$y2 - 0.2}]
-    box values [snap [expr {$x - $half}]] [snap $y1] [snap [expr {$x + $half}]] [snap $y2]
+    lassign $pad($name) x1 y1 x2 y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
+    rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
     label $name c metal4
     select area label
     port make $index
