@@ -78,7 +78,7 @@ proc device {name model w l x y left_side right_side} {
     set key "$model $w $l $left $right"
     if {![info exists devcell($key)]} {
         set devcell($key) [magic::gencell_makecell sg13g2::$model w $w l $l \
-            nf 1 guard 0 gate_to_diffcont [reach $model $l] viadrn $left viasrc $right]
+            nf 1 guard 0 doports 0 gate_to_diffcont [reach $model $l] viadrn $left viasrc $right]
     }
     getcell $devcell($key) child 0 0 parent [snap $x] [snap $y]
     identify $name
