@@ -69,6 +69,8 @@ proc device {name model w l x y left_side right_side} {
         if {$w < 4} {
             lappend vias 100
         } elseif {$side > 0} {
+            # Kept as strings: the kit takes the anchor from the first
+            # character, and expr would turn +25 into a centred 25
             lappend vias -25
         } else {
             lappend vias +25
