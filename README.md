@@ -2,19 +2,19 @@
 
 ramp_adc is a 10-bit single-slope monitor ADC for a processor die in IHP SG13G2. It digitises on-chip supply and thermal-diode voltages from 0 to 1.2 V. The analog part runs from VDDA (3.0 to 3.6 V) on sg13_hv devices and the controller from VDDD (1.08 to 1.32 V) on sg13g2_stdcell, from -20 to 110 C. The bench supplies a 20 MHz clock and a 1.2 V reference.
 
-A conversion is two half-conversions. In the first the ramp drives the comparator's positive input and VIN its negative one, and in the second the swap network exchanges them. The controller counts clocks from ramp release to the comparator trip in each half and averages the two counts, so the comparator's static offset, which enters the two halves with opposite signs, drops out. A test mode raises the ramp current eightfold (128 counts full scale) and reads both raw half counts, so a tester gets the slope and the comparator offset in microseconds.
+A conversion is two half-conversions. In the first the ramp drives the comparator's positive input and VIN its negative one, and in the second the swap network exchanges them. The controller counts clocks from ramp release to the comparator trip in each half and averages the two counts, so the comparator's static offset, which enters the two halves with opposite signs, drops out. A test mode raises the ramp current eightfold (128 counts full scale) and reads both raw half counts, so a tester gets the slope and the comparator offset in microseconds. A six-bit trim of the ramp capacitor, chosen by the tester from two test-mode conversions, brings every part to 1024 to 1088 counts from 0 to 1.2 V, and the reference resistor mixes rppd with rhigh so that the slope hardly moves with temperature.
 
 ```
- VREF ─►[vi_opamp]─►(pass nmos)─ X ─[rppd 128k]─ VSSA          bias_gen ─► op-amp, comparator, cascode bias
-            ▲ (−)        │         │
+ VREF ─►[vi_opamp]─►(pass nmos)─ X ─[rppd 115k + rhigh 9.9k]─[rppd 2.1k]─ VSSA     bias_gen ─► op-amp and cascode bias
+            ▲ (−)        │         │                          VPED (pedestal)
             └────────────┼─────────┘
-                   [ramp_source] cascoded PMOS mirror 20:1, 1 unit (normal) or 8 units (test)
-                         │ RAMP                          steered to a dump node until RAMP_EN
-                   [ramp_cap] 20 pF cap_cmim, NMOS reset, bottom plate VSSA or VPED
+                   [ramp_source] cascoded PMOS mirror 20:1, 1 unit (normal) or 8 units (test),
+                         │ RAMP   steered to a dump node until RAMP_EN; a copy biases the comparator
+                   [ramp_cap] 16.16 pF + 6-bit trim of 0.16 pF units, NMOS reset, bottom plate VSSA or VPED
                          │
  VIN ──────────────►[swap_network]═══►[comparator]──► COMP (VDDD) ──► adc_ctrl (SystemVerilog)
                          ▲                                                  │
-                   [level_shifter] x5  ◄── SWAP RAMP_RST PED_EN RAMP_EN TEST┘
+                   [level_shifter] x11 ◄── SWAP RAMP_RST PED_EN RAMP_EN TEST TRIM5..0
 ```
 
 ## Results
