@@ -4,7 +4,7 @@ vdda vdda 0 pwl(0 0 10m {vdd})
 vddd vddd 0 {vdig}
 
 * VREF and VIN through 1 kOhm. They rise with the supply, because a 1.2 V step
-* against nodes held at zero by uic stops the first time step at ff_hot.
+* against nodes held at zero stops the first time step at ff_hot.
 vvref vref_src 0 pwl(0 0 10m 1.2)
 xrvref vref_src vref 0 rppd w=1u l=3.6u b=0 m=1
 vvin vin_src 0 pwl(0 0 10m 0.6)
@@ -34,7 +34,11 @@ xsync comp_buf comp vddd 0 sg13g2_buf_1
 .control
 set num_threads=1
 save vdda vm_cmp#branch vm_opa#branch vm_cas#branch
-tran 1u 10.04m uic
+
+* Every source is zero at the start, so the operating point is the dead state.
+* With uic in its place, the hand-drawn comparator's extracted netlist stopped the
+* first time step at ff_hot.
+tran 1u 10.04m
 
 let level = v(vdda)[length(v(vdda)) - 1]
 meas tran t_supply when v(vdda)=$&level rise=1
