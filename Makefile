@@ -74,7 +74,14 @@ clean:
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, because the
+# converter's run ends on a few long benches that leave cores idle.
 test: build
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status

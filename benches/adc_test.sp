@@ -7,15 +7,15 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
 
 * VIN steps while the controller is idle
-vvin vin_src 0 pwl(0 0 16u 0 16.1u 0.2 26u 0.2 26.1u 0.5 40u 0.5 40.1u 0.8)
+vvin vin_src 0 pwl(0 0 8u 0 8.1u 0.2 18u 0.2 18.1u 0.5 32u 0.5 32.1u 0.8)
 
 * test mode and one start for each input
 vtest_mode test_mode 0 {vdig}
 vstart start 0 pwl(0 0
-+ 10.01u 0 10.011u {vdig} 10.21u {vdig} 10.211u 0
-+ 17.01u 0 17.011u {vdig} 17.21u {vdig} 17.211u 0
-+ 27.01u 0 27.011u {vdig} 27.21u {vdig} 27.211u 0
-+ 41.01u 0 41.011u {vdig} 41.21u {vdig} 41.211u 0)
++ 2.01u 0 2.011u {vdig} 2.21u {vdig} 2.211u 0
++ 9.01u 0 9.011u {vdig} 9.21u {vdig} 9.211u 0
++ 19.01u 0 19.011u {vdig} 19.21u {vdig} 19.211u 0
++ 33.01u 0 33.011u {vdig} 33.21u {vdig} 33.211u 0)
 
 xharness vdda vddd vin_src start test_mode
 + busy done count_a count_b code clip_low clip_high adc_harness
@@ -23,13 +23,13 @@ xharness vdda vddd vin_src start test_mode
 .control
 set num_threads=1
 save done count_a count_b code clip_low clip_high
-tran 10n 59u
+tran 10n 51u
 
 * Each conversion must end inside its own slot, before the next start.
-meas tran t_done_0v0 when v(done)=0.5 rise=1 from=10u to=17u
-meas tran t_done_0v2 when v(done)=0.5 rise=1 from=17u to=27u
-meas tran t_done_0v5 when v(done)=0.5 rise=1 from=27u to=41u
-meas tran t_done_0v8 when v(done)=0.5 rise=1 from=41u to=59u
+meas tran t_done_0v0 when v(done)=0.5 rise=1 from=2u to=9u
+meas tran t_done_0v2 when v(done)=0.5 rise=1 from=9u to=19u
+meas tran t_done_0v5 when v(done)=0.5 rise=1 from=19u to=33u
+meas tran t_done_0v8 when v(done)=0.5 rise=1 from=33u to=51u
 
 * Results are read 150 ns after done, while the controller holds them
 let read_0v0 = t_done_0v0 + 150n

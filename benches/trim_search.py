@@ -19,7 +19,8 @@ from tester.procedure import Conversion, TesterError  # noqa: E402
 
 PERIOD = 50e-9
 # adc_normal.sp starts the 1.2 V conversion at 12 us. Each half takes 41 clocks of
-# preparation and its count, which the run allows 10% and 40 clocks beyond the prediction.
+# preparation and its count, which the run allows 4% and 40 clocks beyond the prediction.
+# The test-mode reading predicts the count to within about 28 clocks.
 FULL_SCALE_START = 12.2e-6
 PREPARE_CLOCKS = 41
 FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
@@ -56,7 +57,7 @@ def main():
 
     # The trimmed part, 0 V and 1.2 V in normal mode
     predicted = trim.predicted_counts(counts_default, code)
-    stop = FULL_SCALE_START + 2 * (PREPARE_CLOCKS + 1.1 * predicted + 40) * PERIOD
+    stop = FULL_SCALE_START + 2 * (PREPARE_CLOCKS + 1.04 * predicted + 40) * PERIOD
     trimmed = run(run_dir / "trimmed", "benches/adc_normal.sp", includes, init,
                   {"trim_code": code, "t_stop": f"{stop * 1e6:.1f}u"})
     zero, full = conversions(trimmed, "normal", [("0v0", 0.0), ("1v2", 1.2)], "adc_normal.sp")
