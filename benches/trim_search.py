@@ -18,22 +18,35 @@ from tester import trim  # noqa: E402
 from tester.procedure import Conversion, TesterError  # noqa: E402
 
 PERIOD = 50e-9
-# adc_normal.sp starts the 1.2 V conversion at 12 us. Each half takes 41 clocks of
-# preparation and its count, which the run allows 4% and 40 clocks beyond the prediction.
-# The test-mode reading predicts the count to within about 28 clocks.
-FULL_SCALE_START = 12.2e-6
+# Every conversion starts at 2.2 us. Each half takes 41 clocks of preparation and its
+# count, which the run allows 4% and 40 clocks beyond the prediction. The test-mode
+# reading predicts the count to within about 31 clocks.
+START = 2.2e-6
 PREPARE_CLOCKS = 41
 FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
 
+# Input, mode and end of each run whose length does not follow the trim. 12 us
+# holds a 0.2 V test-mode or 0 V normal-mode conversion of any part that the trim
+# can reach, and 26 us a clipped test-mode conversion.
+MEASURE = {"0v2": (0.2, "test", "12u"), "0v8": (0.8, "test", "26u")}
+ZERO = (0.0, "normal", "12u")
 
-def conversions(figures, mode, points, source):
-    """Tester records of the deck's conversions, one for each (tag, input) point."""
-    records = []
-    for tag, volts in points:
-        values = take(figures, [f"{field}_{tag}" for field in FIELDS], source)
-        count_a, count_b, code, clip_low, clip_high = (round(value) for value in values)
-        records.append(Conversion(mode, volts, count_a, count_b, code, clip_low, clip_high, 0))
-    return records
+
+def record(figures, mode, volts, source):
+    count_a, count_b, code, clip_low, clip_high = (round(value) for value in take(figures, FIELDS, source))
+    return Conversion(mode, volts, count_a, count_b, code, clip_low, clip_high, 0)
+
+
+def conversions(run_dir, init, includes, code, points):
+    """Tester records of one conversion a point, each run in its own folder side by side."""
+    folders = {}
+    for tag, (volts, mode, stop) in points.items():
+        params = {"vin_level": volts, "test": int(mode == "test"), "trim_code": code, "t_stop": stop}
+        folders[run_dir / tag] = {"run.sp": deck(ROOT / "benches/conversion.sp", includes, ROOT, params),
+                                  ".spiceinit": init}
+    figures = run_all(folders)
+    return {tag: record(figures[tag], mode, volts, f"conversion.sp in {tag}")
+            for tag, (volts, mode, stop) in points.items()}
 
 
 def run(folder, template, includes, init, params):
@@ -50,17 +63,17 @@ def main():
         raise BenchError("build/cosim/adc_ctrl_cosim.vvp is missing, run make build")
 
     # Slope at the default code, from the tester's test-mode points
-    measured = run(run_dir / "measure", "benches/trim_measure.sp", includes, init, {"trim_code": trim.DEFAULT_CODE})
-    low, high = conversions(measured, "test", [("0v2", 0.2), ("0v8", 0.8)], "trim_measure.sp")
-    counts_default = trim.full_scale_counts(low, high)
+    measured = conversions(run_dir, init, includes, trim.DEFAULT_CODE,
+                           {f"measure_{tag}": point for tag, point in MEASURE.items()})
+    counts_default = trim.full_scale_counts(measured["measure_0v2"], measured["measure_0v8"])
     code = trim.choose_code(counts_default)
 
     # The trimmed part, 0 V and 1.2 V in normal mode
     predicted = trim.predicted_counts(counts_default, code)
-    stop = FULL_SCALE_START + 2 * (PREPARE_CLOCKS + 1.04 * predicted + 40) * PERIOD
-    trimmed = run(run_dir / "trimmed", "benches/adc_normal.sp", includes, init,
-                  {"trim_code": code, "t_stop": f"{stop * 1e6:.1f}u"})
-    zero, full = conversions(trimmed, "normal", [("0v0", 0.0), ("1v2", 1.2)], "adc_normal.sp")
+    stop = START + 2 * (PREPARE_CLOCKS + 1.04 * predicted + 40) * PERIOD
+    trimmed = conversions(run_dir, init, includes, code,
+                          {"trimmed_0v0": ZERO, "trimmed_1v2": (1.2, "normal", f"{stop * 1e6:.1f}u")})
+    zero, full = trimmed["trimmed_0v0"], trimmed["trimmed_1v2"]
     fs_counts = (full.total - zero.total) / 2
     if fs_counts <= 0:
         raise BenchError(f"the trimmed part gives {fs_counts} counts from 0 to 1.2 V")

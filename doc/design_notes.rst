@@ -196,7 +196,7 @@ Operating point with the reset open
    Icarus 13 returns 1 from ``$isunknown`` on any concatenation, even a fully known one. The controller testbench checks for unknowns with ``(^{...}) === 1'bx`` instead.
 
 Silent saturation at 0 V
-   With zero constants of 20 (normal) and 5 (test), equal to the typical 0 V averages, a fast corner read code 0 for inputs up to about 4 mV with clip_low low. The controller now raises clip_low whenever the average does not exceed the zero constant, and the constants are 14 and 3, below the 0 V averages of the fastest corner. ``adc_normal`` reads 0 V as code 3 at ff_hot, 6 at tt and 9 at ss_cold, and ``adc_test`` reads it as an average of 4 against 3 at ff_hot. The test-mode code at 0.5 V is 55 at tt. The offset that remains at 0 V is removed with the gain by the tester's two-point calibration.
+   With zero constants of 20 (normal) and 5 (test), equal to the typical 0 V averages, a fast corner read code 0 for inputs up to about 4 mV with clip_low low. The controller now raises clip_low whenever the average does not exceed the zero constant, and the constants are 14 and 3, below the 0 V averages of the fastest corner. The untrimmed normal-mode bench of that time read 0 V as code 3 at ff_hot, 6 at tt and 9 at ss_cold, and ``adc_test`` read it as an average of 4 against 3 at ff_hot. The test-mode code at 0.5 V was 55 at tt. The offset that remains at 0 V is removed with the gain by the tester's two-point calibration.
 
 Zero constants
 --------------
@@ -213,7 +213,76 @@ Reference resistor drift
    RREF is 115.2 kOhm of rppd in series with 9.9 kOhm of rhigh (7.8% of the string). Both resistors' second-order terms leave the slope about 0.2% low at both ends of -20 to 110 C, the least reachable with these two materials. ``signoff sim`` of ``gain_drift`` at tt on commit 42e38e2 gave -0.206% at -20 C and -0.225% at 110 C. A private .noise run of the reference path showed thermal and flicker noise from RREF, RTC and RPED.
 
 Test-mode slot too short
-   The first ``trim_measure`` gave the 0.2 V test-mode conversion 7 us, and its done came later, so the measure failed. The slots are now 10 us and 24 us.
+   The first test-mode reading of the trim search gave the 0.2 V conversion 7 us, and its done came later, so the measure failed. Each run now ends at 12 us for the 0.2 V conversion and at 26 us for the 0.8 V one, which holds a clipped test-mode conversion.
 
 Comparator lag and bias
-   With the comparator biased from a copy of the reference current the lag at ss_cold is 45.3 ns at the trimmed slope, with state B at 52.1 ns. More bias does not help (x9 gave 49.2 ns in a private run). State B is limited by OUT2's fall to the low threshold of the VDDD level-down stage, and a three times wider M13 gave 44.0 ns in a private run.
+   With the comparator biased from a copy of the reference current the lag at ss_cold is 45.3 ns at the trimmed slope, with state B at 52.1 ns. More bias does not help (x9 gave 49.2 ns in a private run). State B is limited by OUT2's fall to the low threshold of the VDDD level-down stage, and a three times wider M13 gave 44.0 ns in a private run. M13 is now 6 um, drawn in the hand-placed layout below.
+
+Tail current
+   The comment beside the tail gives 17 uA at tt and 15 uA at ss_cold. A private operating-point run of the reference path with the extracted comparator (the netlists of the clean-clone run of 4840116, both inputs at 0.6 V) gave an IBIAS of 5.83, 5.20 and 6.56 uA and a tail of 17.4, 15.5 and 19.6 uA at tt, ss_cold and ff_hot.
+
+Comparator layout
+-----------------
+
+The comparator is placed by hand, and its nets are joined by straight wires at chosen places. Every matched pair stands as a cross quad over two rows, so that a mirror about the input pair's axis exchanges M3 and M4, M5 and M6, M7 and M8, and M11 and M12, and with them INP and INN, and N1 and P1. The layout script computes the centroids of M3/M4, M5/M6, M7/M8, M11/M12, M9/M10 and M1/M2 from the placed instances and exits before it writes a GDS if a pair is off by more than 3 nm, so make fails. Swapping M4D and M3C made the build fail in a trial run.
+
+From the top, the rows are the tail mirror (M1 between M2A and M2B), the input pair (M3A M3B, M4A M4B over M4C M4D, M3C M3D), the mirror M9/M10, and the loads with M11 and M12 in the middle of their two rows. Each row straps its terminals on metal 2 to metal 3 tracks in the channels beside it, and one metal 4 spine per net joins the tracks at a fixed offset from the axis. N1 and P1 are at -4.8 and 4.8 um, INP and INN at -2.4 and 2.4 um, D2 and OUT2 at -1.2 and 1.2 um, and TAIL and IBIAS are on the axis. N1 and P1 always have an empty track between them. The output inverters are stacked in the corner right of the pair's well (M13, M14, M16 and M15 from the bottom up).
+
+Every port is a 1.2 x 1.2 um pad of metal 3 and metal 4 with four via3 cuts on the cell's edge, and only the ports are labelled. The outline is the abutment box, written as prBoundary, 1 um outside every well and ring. The planted layout fault now gives finger M3D the gate INN and the drain P1 in its own place, so the centroids still hold, the build passes and LVS fails on the pair's widths.
+
+The capacitances below are the extracted wiring of each net, summed from the netlist of ``signoff run signoff/comparator.toml``, on commit 4840116 (sorted) and on the hand-drawn layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fF)
+     - Routed by sorting
+     - Hand placement
+   * - N1
+     - 24.6
+     - 20.9
+   * - P1
+     - 29.0
+     - 20.6
+   * - N1 to P1
+     - 4.96
+     - 3.33
+   * - INP
+     - 13.2
+     - 14.2
+   * - INN
+     - 13.1
+     - 14.3
+   * - INP to INN
+     - 2.24
+     - 1.03
+   * - OUT2
+     - 4.95
+     - 7.07
+   * - OUT3
+     - 2.68
+     - 4.15
+   * - Cell area (um2)
+     - 3154.5
+     - 2016.2
+
+With M13 at 2 um, ``comparator_lag`` at ss_cold gave a mean of 46.1 ns on the sorted layout and 46.7 ns on the hand-drawn one, and state A 38.2 ns on both. The lag follows OUT2 and OUT3 more than N1 and P1, so the smaller first-stage load bought nothing. The gain at ss_cold comes from M13 at 6 um (43.8 ns), which costs about 2.5 ns at ff_hot.
+
+Via coverage lost in Tcl
+   The first build failed LVS with 30 nets against 14. The via coverage of the wide fingers was written as "+25" from an expr, which returns 25. The kit's generator takes the anchor from the first character, so the vias sat in the middle of the contact strip and the straps from its lower end met none. The coverage is now set as a plain string.
+
+Shields between N1 and P1
+   Quiet tracks of VDDA and VSSA between N1 and P1 cut their coupling from 3.3 to 2.0 fF, but raised each net to 24 fF, and the mean lag at ss_cold rose from 44.7 to 45.2 ns. The shields were removed and an empty track was left between the two nets instead.
+
+OUT3 in the output corner
+   With M14 at the bottom of the corner, OUT3 ran on a 14 um spine next to the VDDD spine. It carried 5.1 fF against 2.7 fF before, and state B reached 50.6 ns at ss_cold. M13 now stands below M14 and M16, OUT3's spine runs over its own gate straps and the VDDD spine is 1.5 um away, which gives 4.1 fF and 49.5 ns.
+
+A 6 um M13 in the sorted layout
+   The sorted layout's output row had no room for M13 at 6 um. DRC failed on the well enclosures, and LVS found the supplies shorted. The wider M13 came in with the redraw.
+
+Sign-off run time
+-----------------
+
+A clean-clone run of ``.ci/run`` on 4840116 took 2075 s of wall time and 194 CPU-minutes on an 8-core machine with two other simulations beside it, over the team's limit of 150 CPU-minutes. The trim bench, five instances of about ten minutes each, had pushed it there, and its two crossings were queued after every other bench. Three changes took the time back without changing a figure. The static trips in ``swap_offset`` and the model's lag table come from a 0.5 mV sweep and then 10 uV steps about the trip instead of 10 uV steps over 60 mV, and each slow ramp of ``swap_offset`` spans 10 mV about its own state's trip instead of 30 mV about VIN. At tt this took ``swap_offset`` from 46 s to 21 s with the same printed figures, and the lag table from 316 s under load to 43 s, with trips within 3 uV. The trim rows stand first among the project's rows, so the crossings start early, and the three configurations sign off side by side. With these, the clean-clone run on 0eb76e7 took 1451 s and 141 CPU-minutes, and the run on c8f306c, with the same figures, 1838 s and 168 CPU-minutes, so the machine's load alone moved the time by a quarter.
+
+The trim search's chain at ss_cold (measure, trimmed conversions, lag) was then the longest path of the run, 15.5 minutes in the run on 0eb76e7. Each conversion now runs in its own ngspice process with the input held from the start, so the two test-mode readings run side by side, and so do the 0 V and 1.2 V conversions. The test-mode pair took 1.2 minutes at tt in a ``signoff sim`` of ``trim``, where the two conversions in one run had taken about 4.5 minutes in the full run, and the bench printed the same figures at tt.

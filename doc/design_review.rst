@@ -102,8 +102,8 @@ The first cut was read again at netlist level against the requirement and its ow
    * - R15
      - Fewer than 1024 codes at fast corners. The nominal slope is fixed by the test-mode code at 0.5 V, so 1.2 V takes about 848 counts at ff_hot.
      - serious (resolution)
-     - A slope trim set by the tester, planned once every row of the specification stands.
-     - ``fs_counts`` from two whole-converter normal-mode conversions at every corner. It stays in ``signoff/pending`` with its figure until the trim exists.
+     - A six-bit slope trim on the ramp capacitor, chosen by the tester from two test-mode conversions at the default code (R19).
+     - ``fs_counts`` from the ``trim`` bench, which measures, trims and then converts 0 and 1.2 V in normal mode on the whole converter at every corner.
    * - R16
      - Normal-mode inputs from 0 to 4 mV read code 0 at ff_hot with clip_low low, because the zero constant equalled the typical 0 V average.
      - serious
@@ -114,3 +114,38 @@ The first cut was read again at netlist level against the requirement and its ow
      - moderate (verification)
      - Lag is read against the static trip of each swap state at the slow, normal and test slopes, with VIN and the slopes as parameters for sweeps. On the drawn comparator the lag rose to 51.9 ns at ss_cold, so its tail and second stage were strengthened (45.7 ns).
      - ``comparator_delay`` (mean lag at the normal slope, every corner), ``residual_offset_nominal`` (slow-ramp residual at every corner beside the 30-sample ``residual_offset`` at tt).
+
+Review of the specification as built
+-------------------------------------
+
+Once every row of the specification stood (commit eb14ef5), the converter was read again at netlist, layout and bench level, with single-bench runs outside CI and whole-converter conversions at -20, 27 and 110 C. The four cases below are those of the reference, the trim and the comparator. The review's other findings, on the linearity rows, the model's normal-mode gain, the calibration and the second input range, are not fixed yet and will join this table with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The slope drifted with temperature, because the slope is VREF / (20 R C) and rppd has about +170 ppm/K. A typical part resolved 1021 counts from 0 to 1.2 V at -20 C and 1046.5 at 110 C, so after a calibration at 27 C a 1.2 V input read about 7 codes low when cold and 17 codes high when hot.
+     - serious (accuracy over temperature)
+     - RREF is 115.2 kOhm of rppd in series with 9.9 kOhm of rhigh, whose temperature coefficient is about -2300 ppm/K. The string is sized for the least drift from -20 to 110 C about 27 C with the second-order terms counted.
+     - ``gain_drift_cold`` and ``gain_drift_hot``, the normal-mode slope at tt at -20 and 110 C against 27 C from one transistor run, within +/- 0.3% (-0.206% and -0.226% in the clean-clone run of ``.ci/run`` on c8f306c).
+   * - R19
+     - The untrimmed resolution spread over the specified ranges was wider than the sign-off corners showed: 827.5 counts at ff with bcs passives, -20 C and 3.6 V, and 1266 at ss with wcs passives, 110 C and 3.0 V. It widens R15.
+     - serious (resolution)
+     - A six-bit slope trim on the ramp capacitor (R15), whose range takes every untrimmed part from 827.5 to 1266 counts into a window of 1024 to 1088 counts with steps of about 0.8%.
+     - ``fs_counts`` after trim at tt, ss_cold and ff_hot, ``fs_counts_fast_cold`` (ff_hot at -20 C) and ``fs_counts_slow_hot`` (ss_cold at 110 C), all from the ``trim`` bench (1046, 1053.5, 1056, 1065 and 1070.5 counts in the same run).
+   * - R20
+     - ``comparator_delay`` was judged at the typical slope at every corner. At ss_cold's own, slower slope the mean lag was 48.4 ns and one swap state 54.8 ns, against the project's 50 ns. The comparator's bias from bias_gen varied from 3.84 to 7.06 uA over the corners, and a schematic comment gave the tail as 15 uA where it was 11.5 uA at ss_cold.
+     - serious (the row passed only because of its bench's slope)
+     - The comparator is biased from a copy of the reference current (5.8 uA at tt, tail 17.4 uA, 15.5 uA at ss_cold). The ``trim`` bench reads the lag at the trimmed part's own slope and prints both swap states. M13, the PMOS of the level-down stage that state B waits on, is 6 um wide in the hand-drawn layout (R21).
+     - ``comparator_delay`` at each corner's own trimmed slope (27.4, 43.5 and 26.0 ns in the same run, state B 48.7 ns at ss_cold), ``comparator_delay_margin`` (stretch, 45 ns), ``comparator_delay_spread`` (30 samples at tt) and ``comparator_lag`` of the drawn cell with both inputs ramped in turn.
+   * - R21
+     - The drawn comparator's first-stage outputs were routed unequally and long (N1 24.6 fF, P1 29.0 fF, 4.96 fF between them), because its script sorted nets onto spines by their mean position. Its ports were minimum Metal4 pads inside the cell, the NWell reached the cell edge, and nothing checked the common centroids, so rows rewritten AABB still passed LVS.
+     - serious (lag margin and reuse in a top level)
+     - The comparator is placed by hand as cross quads about the input pair's axis, with one metal 4 spine per net at a fixed offset, N1 and P1 mirrored with an empty track between them, and M11/M12 between the loads (N1 20.9 fF, P1 20.6 fF, 3.33 fF between them). Ports are 1.2 x 1.2 um pads on the cell's edge, the outline is 1 um outside every well, and the script stops the build if the centroids of any matched pair differ. M13 was widened to 6 um, which the old layout had no room for.
+     - DRC, LVS and ``comparator_lag`` (both swap states, mean at most 50 ns) in ``signoff/comparator.toml``, the layout script's centroid check, and the planted layout fault, which LVS must still catch.

@@ -19,9 +19,9 @@ allowed, so the span is widened by that much and rounded outward. A part outside
 it is an outlier. The converter itself only fails near 0 V, once the offset
 approaches the 20 mV by which the ramp starts below ground.
 
-Normal slope against eight times the test slope, within 0.75% plus 2 counts on
+Normal slope against eight times the test slope, within 1% plus 2 counts on
 each of the two differences of sums. The unit ratio I_test / (8 I_normal) - 1 is
--0.68% to +0.74% at 3 sigma over 30 mismatch samples, and a difference of two
+-0.96% to +0.97% at 3 sigma over 30 mismatch samples, and a difference of two
 sums is quantised to within 2 counts because each sum truncates twice.
 """
 
@@ -47,7 +47,7 @@ TEST_SLOPE_LIMITS = (84.0, 135.0)
 NORMAL_SLOPE_LIMITS = (670.0, 1080.0)
 RATIO_LIMITS = (1.88, 2.12)
 OFFSET_LIMITS_MV = (-14.0, 10.0)
-UNIT_RATIO_TOLERANCE = 0.0075
+UNIT_RATIO_TOLERANCE = 0.01
 SUM_QUANTISATION = 2
 
 

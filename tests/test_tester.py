@@ -39,7 +39,7 @@ def run_command(record, output):
 # test slope (171 - 51) / (2 * 0.6 V) = 100 counts/V, ratio 120 / 60 = 2,
 # offset (-1 + 0.5) / 2 = -0.25 counts = -2.5 mV, normal slope (1801 - 201) / (2 * 1 V) = 800 counts/V,
 # gain 1.25 mV per count, zero code (201 + 0.5) / 2 - 14 - 80 = 6.75,
-# slope tolerance 0.0075 + 2 / 120 + 2 / 1600
+# slope tolerance 0.01 + 2 / 120 + 2 / 1600
 
 def test_ideal_record():
     calibration = run("ideal.rec")
@@ -51,7 +51,7 @@ def test_ideal_record():
     assert calibration.offset_counts == pytest.approx(-0.25, rel=EXACT)
     assert calibration.offset_mv == pytest.approx(-2.5, rel=EXACT)
     assert calibration.slope_error == pytest.approx(0.0, abs=EXACT)
-    assert calibration.slope_tolerance == pytest.approx(0.0075 + 2 / 120 + 2 / 1600, rel=EXACT)
+    assert calibration.slope_tolerance == pytest.approx(0.01 + 2 / 120 + 2 / 1600, rel=EXACT)
     assert calibration.volts(87) == pytest.approx(1.25e-3 * (87 - 6.75), rel=EXACT)
 
 

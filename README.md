@@ -19,74 +19,82 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) on commit 000d211, the clean-clone CI run of that commit, at the corners named in each column. The power row alone comes from the clean-clone CI run of commit b1c0c1a, which added the controller core to adc_power. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) in the clean-clone run of `.ci/run` on commit c8f306c, at the corners named in each column. The verdict of that run was SIGNOFF PASS. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| test_ratio, test mode, whole converter with the controller in d_cosim | 1.88 to 2.12 | whole converter, drawn cells extracted | 2.031 | 1.974 | 1.963 |
-| test_code_0v5, test mode | 50 to 56 (tt) | whole converter, drawn cells extracted | 55 | | |
-| residual_offset, mean +/- 3 sigma of 30 mismatch samples | +/- 1.5 mV | extracted comparator and swap network | 0.028 to 0.042 mV | | |
-| raw_offset, mean +/- 3 sigma of the same samples (reported) | none | extracted comparator and swap network | -7.2 to 3.1 mV | | |
-| comparator_noise, .noise estimate | 250 uV | extracted comparator and swap network | 96.8 uV | 83.8 uV | 114.9 uV |
+| test_ratio, test mode, whole converter with the controller in d_cosim | 1.88 to 2.12 | whole converter, drawn cells extracted | 1.970 | 2.026 | 1.981 |
+| test_code_0v5, test mode, at the default trim code | 50 to 56 (tt) | whole converter, drawn cells extracted | 56 | | |
+| residual_offset, mean +/- 3 sigma of 30 mismatch samples | +/- 1.5 mV | extracted comparator and swap network | 0.029 to 0.040 mV | | |
+| raw_offset, mean +/- 3 sigma of the same samples (reported) | none | extracted comparator and swap network | -6.5 to 2.2 mV | | |
+| comparator_noise, .noise estimate | 250 uV | extracted comparator and swap network | 105.7 uV | 92.7 uV | 123.5 uV |
 | comparator_noise_stretch | 150 uV (stretch) | extracted comparator and swap network | met | met | met |
-| ramp_linearity, normal mode, 0.05 to 1.2 V | 0.1% | schematic ramp path, extracted cells as load | 0.0003% | 0.00001% | 0.022% |
+| ramp_linearity, normal mode, 0.05 to 1.2 V | 0.1% | schematic ramp path, extracted cells as load | 0.0003% | 0.0002% | 0.021% |
 | loop_pm_normal | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
 | loop_pm_test | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
-| bias_startup, 10 us supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0.42 us | 0.45 us | 0.38 us |
-| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted; controller core on the kit's standard-cell SPICE | 0.367 mW | | |
-| model_inl, worst of the nominal offset and raw offsets of +/- 7.5 mV | 1 LSB | model, tables from the same corner | 0.33 LSB | 0.30 LSB | 0.56 LSB |
-| model_inl_stretch | 0.5 LSB (stretch) | model | met | met | missed (listed) |
-| model_dnl, the same three runs | 0.5 LSB | model | 0.26 LSB | 0.32 LSB | 0.22 LSB |
-| model_agreement, test-mode code at 0.5 V, model less transistors | 2 codes | model and whole converter | 0 | 0 | 0 |
+| bias_startup, 10 us supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0.43 us | 0.46 us | 0.38 us |
+| power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted; controller core on the kit's standard-cell SPICE | 0.400 mW | | |
+| model_inl, worst of the nominal offset and raw offsets of +/- 7.5 mV | 1 LSB | model, tables from the same corner | 0.43 LSB | 0.54 LSB | 0.44 LSB |
+| model_inl_stretch | 0.5 LSB (stretch) | model | met | missed (listed) | met |
+| model_dnl, the same three runs | 0.5 LSB | model | 0.26 LSB | 0.31 LSB | 0.21 LSB |
+| model_agreement, test-mode code at 0.5 V, model less transistors | 2 codes | model and whole converter | 1 | 0 | 0 |
 | ctrl_bench, failed checks of the controller testbench around the model | 0 | RTL in Icarus, ideal tables | 0 | | |
 | ctrl_reset, unknown controller outputs after reset | 0 | RTL in Icarus | 0 | | |
 | ctrl_setup_slack, ctrl_hold_slack, slow and fast Liberty corners, 5% derate | at least 0 ns | stock ORFS flow, routed | 4.71 ns, 0.12 ns | | |
 | ctrl_route, detailed-route violations | 0 | stock ORFS flow | 0 | | |
 
-The power figure is the sum of three parts. VDDA gives 0.306 mW and the VDDD interface (level-shifter inputs and the comparator output) 6 nW, both averaged over one whole conversion at 0.6 V with the controller in d_cosim. The controller core gives 0.061 mW: the synthesised adc_ctrl (358 cells of sg13g2_stdcell, 78 flops, the Liberty's wire loads) on the kit's transistor netlists, run for the 41 preparation clocks of a half and its first 16 counting clocks. Its mean power in preparation (0.0576 mW) and in counting (0.0610 mW) is weighted by the clocks that the conversion spent in each, 92.9% of them counting. The core runs in four segments side by side; each after the first starts from the flop states of a gate-level run of the same netlist and must end in that run's states (design notes, section Controller core on transistors).
+The power figure is the sum of three parts. VDDA gives 0.334 mW and the VDDD interface (level-shifter inputs and the comparator output) 7 nW, both averaged over one whole conversion at 0.6 V with the controller in d_cosim. The controller core gives 0.067 mW: the synthesised adc_ctrl (375 cells of sg13g2_stdcell, 84 flops, the Liberty's wire loads) on the kit's transistor netlists, run for the 41 preparation clocks of a half and its first 16 counting clocks. Its mean power in preparation (0.0633 mW) and in counting (0.0668 mW) is weighted by the clocks that the conversion spent in each, 92.9% of them counting. The core runs in four segments side by side; each after the first starts from the flop states of a gate-level run of the same netlist and must end in that run's states (design notes, section Controller core on transistors). VDDA rose from 0.306 mW because the comparator is now biased from a copy of the reference current.
 
-The project adds rows of its own, from the design review:
+test_code_0v5 is at the top of its limits. It was 55 before the comparator was redrawn, and the redrawn comparator's lag moved the 0.5 V test-mode conversion by one count. Its centre, 53, would need a slope about 4.6% lower at the default trim code, or a larger test-mode zero constant, which would clip a 0 V test-mode conversion at ff_hot.
+
+The project adds rows of its own, from the design review. The trim rows come from the `trim` bench, which does at each corner what the tester does: it reads the slope from test-mode conversions at 0.2 and 0.8 V at the default code, chooses the code with `tester/trim.py`, converts 0 V and 1.2 V in normal mode at that code, and reads the comparator's lag at the trimmed part's own slope.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| test_unit_ratio, I_test / (8 I_normal) - 1, mean +/- 3 sigma of 30 samples | +/- 1% | schematic ramp path | -0.68 to 0.74% | | |
-| comparator_delay, mean lag behind the static trip at the normal slope | 50 ns | extracted comparator and swap network | 29.5 ns | 45.7 ns | 22.9 ns |
-| residual_offset_nominal, slow ramp, no mismatch | +/- 1.5 mV | extracted comparator and swap network | 0.034 mV | 0.223 mV | 0.018 mV |
+| fs_counts, normal-mode counts from 0 to 1.2 V after trim | 1024 to 1088 | whole converter, drawn cells extracted | 1046 (code 26) | 1053.5 (code 3) | 1056 (code 59) |
+| fs_counts_fast_cold, ff_hot at -20 C | 1024 to 1088 | whole converter, drawn cells extracted | | | 1065 (code 61) |
+| fs_counts_slow_hot, ss_cold at 110 C | 1024 to 1088 | whole converter, drawn cells extracted | | 1070.5 (code 5) | |
+| zero_input_clip_normal, clip_low of a normal-mode 0 V conversion after trim | 0 | whole converter, drawn cells extracted | 0 (code 6) | 0 (code 6) | 0 (code 7) |
+| full_scale_clip, clip_high of a normal-mode 1.2 V conversion after trim | 0 | whole converter, drawn cells extracted | 0 (code 1052) | 0 (code 1060) | 0 (code 1063) |
+| comparator_delay, mean lag of both swap states behind the static trip at the trimmed slope | 50 ns | extracted comparator and swap network | 27.4 ns (26.4 / 28.4) | 43.5 ns (38.4 / 48.7) | 26.0 ns (24.6 / 27.4) |
+| comparator_delay_margin, the same with 10% margin | 45 ns (stretch) | extracted comparator and swap network | met | met | met |
+| comparator_delay_spread, mean + 3 sigma of 30 samples at 22.7 V/ms | 50 ns | extracted comparator and swap network | 25.9 to 29.7 ns | | |
+| gain_drift_cold, normal-mode slope at -20 C against 27 C | +/- 0.3% | analog top, drawn cells extracted | -0.206% | | |
+| gain_drift_hot, normal-mode slope at 110 C against 27 C | +/- 0.3% | analog top, drawn cells extracted | -0.226% | | |
+| test_unit_ratio, I_test / (8 I_normal) - 1, mean +/- 3 sigma of 30 samples | +/- 1% | schematic ramp path | -0.96 to 0.97% | | |
+| residual_offset_nominal, slow ramp, no mismatch | +/- 1.5 mV | extracted comparator and swap network | 0.034 mV | 0.235 mV | 0.022 mV |
 | zero_input_clip, clip_low of a test-mode 0 V conversion | 0 | whole converter, drawn cells extracted | 0 | 0 | 0 |
-| zero_input_clip_normal, clip_low of a normal-mode 0 V conversion | 0 | whole converter, drawn cells extracted | 0 (code 6) | 0 (code 10) | 0 (code 3) |
-| full_scale_clip, clip_high of a normal-mode 1.2 V conversion | 0 | whole converter, drawn cells extracted | 0 | 0 | 0 |
-| fs_counts, normal-mode counts from 0 to 1.2 V | at least 1024 | whole converter, drawn cells extracted | 1028 | 1234.5 | 848 (listed) |
 | level_shift_hardest, ss_cold with VDDA 3.6 V | 20 ns | schematic shifter, extracted swap network as load | | 1.54 ns | |
 | level_shift_delay | 20 ns | schematic shifter, extracted swap network as load | 1.12 ns | 1.49 ns | 1.09 ns |
 | bias_startup_slow, 10 ms supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0 | 0 | 0 |
-| bias_startup_zero, from a forced zero-current state | 10 us | schematic bias_gen, extracted comparator as load | 0.29 us | 0.48 us | 0.20 us |
-| reset_residue, start level after a clipped half less that after a short one | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | 0 | 0 | 0 |
-| reset_residue_slow_hot, the same at ss_cold with the temperature at 110 C | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | | 0.00013 mV | |
-| bottom_plate_low, during discharge | at least -100 mV | analog top, schematic ramp path, drawn cells extracted | -33.1 mV | -26.3 mV | -43.8 mV |
+| bias_startup_zero, from a forced zero-current state | 10 us | schematic bias_gen, extracted comparator as load | 1.73 us | 1.84 us | 1.70 us |
+| reset_residue, start level after a clipped half less that after a short one | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | 0.00001 mV | 0 | -0.00075 mV |
+| reset_residue_slow_hot, the same at ss_cold with the temperature at 110 C | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | | 0.00014 mV | |
+| bottom_plate_low, during discharge | at least -100 mV | analog top, schematic ramp path, drawn cells extracted | -32.9 mV | -25.9 mV | -44.8 mV |
 
-A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The verdict of that run was SIGNOFF OPEN, and the one failing item, fs_counts, is on the pending list. It waits for a slope trim, because the locked test-mode code fixes the nominal slope. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, modes, timing, linearity and the tester's accuracies. `signoff/pending` lists everything that is still open.
+Untrimmed, the test-mode readings at the default code gave 1040 counts at tt, 1264 at ss_cold and 824 at ff_hot (816 at ff_hot and -20 C, 1248 at ss_cold and 110 C). The test-mode sums are quantised to 8 normal-mode counts, so the trimmed counts lie within about 31 counts of the aim of 1056. A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, modes, timing, trim, linearity and the tester's accuracies. `signoff/pending` lists everything that is still open: the INL stretch target at ss_cold and the second, supply-referred input range.
 
-The two drawn cells have configurations of kind analog of their own, and both ended in SIGNOFF PASS on commit b6e163e and again in the CI run of 000d211:
+The two drawn cells have configurations of kind analog of their own, and both ended in SIGNOFF PASS in the same CI run:
 
 | Configuration | DRC, LVS | Area | Wiring | Own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| `signoff/comparator.toml` | clean, match | 3154.5 um2 | 102.0 fF | comparator_lag, at most 50 ns | 27.1 ns | 38.1 ns | 25.9 ns |
+| `signoff/comparator.toml` | clean, match | 2016.2 um2 | 96.7 fF | comparator_lag, mean of both states, at most 50 ns | 27.9 ns | 43.8 ns | 28.3 ns |
 | `signoff/swap_network.toml` | clean, match | 39.4 um2 | 6.1 fF | swap_ron, at most 8 kOhm | 4.08 kOhm | 4.54 kOhm | 4.33 kOhm |
 
-comparator_lag is the comparator alone with an ideal 5 uA bias, so it reads lower than comparator_delay, which runs it with the swap network, the level shifter and the bias generator. The planted layout fault (one input-pair finger on the wrong device) is caught by LVS.
+The comparator is placed by hand as cross quads about its input pair's axis, with one metal 4 spine per net at a fixed place, and its script stops the build if the centroids of any matched pair differ (design notes, section Comparator layout). comparator_lag ramps INP against INN and INN against INP in two copies of the comparator with an ideal 5.6 uA bias at 22.7 V/ms, and prints both states beside their mean (state B at ss_cold is 49.5 ns). The planted layout fault (one input-pair finger wired to the other device in its own place) builds, keeps the centroids and is caught by LVS.
 
 ![Comparator layout](doc/layout_comparator.png)
 ![Swap network layout](doc/layout_swap_network.png)
 
 The two pictures are made from the built GDS by `make plots` (scripts/plot_layout.py).
 
-Four planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the CI run of 000d211:
+Four planted faults, each a patch under `tests/faults/` that signoff applies to a copy, were caught in the same CI run:
 
 | Fault | Row that must fail | Seen |
 |---|---|---|
-| Miller capacitor of vi_opamp ten times too small | loop_pm_normal | 39.9 deg at ff_hot |
-| Reset switch placed from the thin-oxide symbol | model_inl | 5.75 LSB at ff_hot |
-| One input-pair finger of the comparator layout on the wrong device | LVS of signoff/comparator.toml | input pair 30 and 50 um wide against 40 um |
+| Miller capacitor of vi_opamp ten times too small | loop_pm_normal | 40.3 deg at ff_hot |
+| Reset switch placed from the thin-oxide symbol | model_inl | 5.47 LSB at ff_hot |
+| One input-pair finger of the comparator layout wired to the other device | LVS of signoff/comparator.toml | input pair 30 and 50 um wide against 40 um |
 | Controller reads the comparator without the XOR with swap | ctrl_bench | 276 failed checks |
 
 ## Commands
@@ -95,12 +103,12 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 |---|---|
 | `make` | netlists the schematics, draws the comparator and the swap network with Magic, compiles the controller for ngspice's d_cosim, and runs one test-mode conversion of the whole converter at the typical corner, printing its counts and code |
 | `make layout` | the two layouts alone, as .mag and .gds in `build/layout` |
-| `make test` | the build, the project's pytest cases, `signoff run` on every configuration in `signoff/`, then the list of open items in `signoff/pending` |
+| `make test` | the build, the project's pytest cases, `signoff run` on every configuration in `signoff/` side by side, each into its own log under `build/`, then those logs and the list of open items in `signoff/pending` |
 | `make crossings` | each block's shortest bench at six range crossings that the sign-off corners leave out (outside CI, results in doc/design_notes.rst) |
 | `make plots` | the layout pictures and the datasheet curves under `doc/`, the curves from the last `signoff run` of ramp_adc |
 | `python3 -m tester RECORD OUTPUT` | the production tester's screen and calibration of one part (`tester/README.rst`) |
 
-`.ci/run` installs what the build needs and calls `make test`. On commit b1c0c1a, from a clean clone with an empty HOME, it took 1261 s of wall time on an 8-core machine (1115 s on 000d211, before the controller core joined adc_power) and ended with SIGNOFF PASS for the comparator and the swap network and SIGNOFF OPEN for ramp_adc. Every figure of that run other than power equals the run of 000d211.
+`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1838 s of wall time and 168 CPU-minutes (user and system) on commit c8f306c, and 1451 s and 141 CPU-minutes on commit 0eb76e7, with the same figures; the difference is the machine's load. Both runs ended with SIGNOFF PASS for all three configurations. The trim search's conversions were then split into side-by-side runs, because its chain at ss_cold set the length of the whole run.
 
 ## Sign-off
 
