@@ -285,4 +285,4 @@ Sign-off run time
 
 A clean-clone run of ``.ci/run`` on 4840116 took 2075 s of wall time and 194 CPU-minutes on an 8-core machine with two other simulations beside it, over the team's limit of 150 CPU-minutes. The trim bench, five instances of about ten minutes each, had pushed it there, and its two crossings were queued after every other bench. Three changes took the time back without changing a figure. The static trips in ``swap_offset`` and the model's lag table come from a 0.5 mV sweep and then 10 uV steps about the trip instead of 10 uV steps over 60 mV, and each slow ramp of ``swap_offset`` spans 10 mV about its own state's trip instead of 30 mV about VIN. At tt this took ``swap_offset`` from 46 s to 21 s with the same printed figures, and the lag table from 316 s under load to 43 s, with trips within 3 uV. The trim rows stand first among the project's rows, so the crossings start early, and the three configurations sign off side by side. With these, the clean-clone run on 0eb76e7 took 1451 s and 141 CPU-minutes, and the run on c8f306c, with the same figures, 1838 s and 168 CPU-minutes, so the machine's load alone moved the time by a quarter.
 
-The trim search's chain at ss_cold (measure, trimmed conversions, lag) was then the longest path of the run, 15.5 minutes in the run on 0eb76e7. Each conversion now runs in its own ngspice process with the input held from the start, so the two test-mode readings run side by side, and so do the 0 V and 1.2 V conversions. The test-mode pair took 1.2 minutes at tt in a ``signoff sim`` of ``trim``, where the two conversions in one run had taken about 4.5 minutes in the full run, and the bench printed the same figures at tt.
+The trim search's chain at ss_cold (measure, trimmed conversions, lag) was then the longest path of the run, 15.5 minutes in the run on 0eb76e7. Each conversion now runs in its own ngspice process with the input held from the start, so the two test-mode readings run side by side, and so do the 0 V and 1.2 V conversions. The test-mode pair took 1.2 minutes at tt in a ``signoff sim`` of ``trim`` on a quiet machine, and the bench printed the same figures. Under the full run's load the gain was small: on fcca504 the chain at ss_cold still took 15.5 minutes (5.4 for the test-mode pair, 9.5 for the trimmed pair), and the whole run 1496 s and 144 CPU-minutes with every figure as before.

@@ -108,7 +108,7 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 | `make plots` | the layout pictures and the datasheet curves under `doc/`, the curves from the last `signoff run` of ramp_adc |
 | `python3 -m tester RECORD OUTPUT` | the production tester's screen and calibration of one part (`tester/README.rst`) |
 
-`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1838 s of wall time and 168 CPU-minutes (user and system) on commit c8f306c, and 1451 s and 141 CPU-minutes on commit 0eb76e7, with the same figures; the difference is the machine's load. Both runs ended with SIGNOFF PASS for all three configurations. The trim search's conversions were then split into side-by-side runs, because its chain at ss_cold set the length of the whole run.
+`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1838 s of wall time and 168 CPU-minutes (user and system) on commit c8f306c, and 1451 s and 141 CPU-minutes on commit 0eb76e7, with the same figures; the difference is the machine's load. Both runs ended with SIGNOFF PASS for all three configurations. The trim search's conversions were then split into side-by-side runs, because its chain at ss_cold set the length of the whole run. On commit fcca504 the run took 1496 s and 144 CPU-minutes, ended with SIGNOFF PASS for all three configurations and printed the same figures as on c8f306c.
 
 ## Sign-off
 
