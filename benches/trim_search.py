@@ -28,7 +28,7 @@ FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
 # Input, mode and end of each run whose length does not follow the trim. 12 us
 # holds a 0.2 V test-mode or 0 V normal-mode conversion of any part that the trim
 # can reach, and 26 us a clipped test-mode conversion.
-MEASURE = {"0v2": (0.2, "test", "12u"), "0v8": (0.8, "test", "26u")}
+MEASURE = {"measure_0v2": (0.2, "test", "12u"), "measure_0v8": (0.8, "test", "26u")}
 ZERO = (0.0, "normal", "12u")
 
 
@@ -63,8 +63,7 @@ def main():
         raise BenchError("build/cosim/adc_ctrl_cosim.vvp is missing, run make build")
 
     # Slope at the default code, from the tester's test-mode points
-    measured = conversions(run_dir, init, includes, trim.DEFAULT_CODE,
-                           {f"measure_{tag}": point for tag, point in MEASURE.items()})
+    measured = conversions(run_dir, init, includes, trim.DEFAULT_CODE, MEASURE)
     counts_default = trim.full_scale_counts(measured["measure_0v2"], measured["measure_0v8"])
     code = trim.choose_code(counts_default)
 
