@@ -37,11 +37,13 @@ module model_tb;
     initial begin
         string output_name;
         real   vin_low, vin_step;
-        int    points, file, waited;
+        int    points, repeats, code_setting, file, waited;
 
         if (!$value$plusargs("out=%s", output_name) || !$value$plusargs("vin_low=%f", vin_low)
             || !$value$plusargs("vin_step=%f", vin_step) || !$value$plusargs("points=%d", points))
             $fatal(1, "model_tb: give +out=FILE +vin_low=V +vin_step=V +points=N");
+        if (!$value$plusargs("repeat=%d", repeats)) repeats = 1;
+        if ($value$plusargs("trim=%d", code_setting)) trim_code = 6'(code_setting);
         test_mode = $test$plusargs("test");
         file = $fopen(output_name, "w");
         if (file == 0) $fatal(1, "model_tb: cannot write %s", output_name);
@@ -49,8 +51,8 @@ module model_tb;
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
 
-        for (int k = 0; k < points; k++) begin
-            vin = vin_low + k * vin_step;
+        for (int k = 0; k < points * repeats; k++) begin
+            vin = vin_low + (k / repeats) * vin_step;
             @(negedge clk) start = 1'b1;
             @(negedge clk) start = 1'b0;
             waited = 0;

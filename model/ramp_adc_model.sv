@@ -5,6 +5,11 @@
 // state and a Gaussian noise sample, and COMP follows after a lag taken from a
 // table against slope and common mode. The time to reach every RAMP level is
 // integrated once, when the tables are read, so a conversion costs a few events.
+// The noise of a decision has three parts: the comparator's and the reset kT/C,
+// drawn anew each half, and the ramp current's noise integrated up to the trip.
+// The ramp's part is mostly 1/f and changes little in the 100 us between the
+// halves, so one draw of it serves both halves of a conversion. +noiseless
+// turns every part off.
 
 `timescale 1ns / 1ps
 
@@ -58,12 +63,20 @@ module ramp_adc_model (
     real lag_value [0:1][0:MAX_LEVELS-1][0:MAX_LEVELS-1];
     real noise_rms;
 
+    // Reset kT/C and the ramp's own noise against RAMP, per mode
+    real reset_rms;
+    real ramp_noise_level [0:1][0:MAX_POINTS-1];
+    real ramp_noise_value [0:1][0:MAX_POINTS-1];
+    int  ramp_noise_points [0:1];
+    bit  noiseless;
+
     // Ramp level at release, per mode
     real start_level [0:1];
 
     // State of the analog part
     real  ramp_level;
     real  noise_sample;
+    real  ramp_draw;
     logic ramp_above;
     int   seed;
     int   mode;
@@ -93,6 +106,22 @@ module ramp_adc_model (
         end
         return blend(level, current_level[m][low], current_level[m][high],
                      current_value[m][low], current_value[m][high]);
+    endfunction
+
+    function automatic real ramp_noise(input int m, input real level);
+        int low, high, middle;
+        if (ramp_noise_points[m] == 0) return 0.0;
+        low = 0;
+        high = ramp_noise_points[m] - 1;
+        if (level <= ramp_noise_level[m][low]) return ramp_noise_value[m][low];
+        if (level >= ramp_noise_level[m][high]) return ramp_noise_value[m][high];
+        while (high - low > 1) begin
+            middle = (low + high) / 2;
+            if (ramp_noise_level[m][middle] <= level) low = middle;
+            else high = middle;
+        end
+        return blend(level, ramp_noise_level[m][low], ramp_noise_level[m][high],
+                     ramp_noise_value[m][low], ramp_noise_value[m][high]);
     endfunction
 
     // Each row ends at its trip, and its last value is held above it.
@@ -203,11 +232,13 @@ module ramp_adc_model (
         lag_vins = 0;
         lag_slopes = 0;
         noise_rms = -1.0;
+        reset_rms = 0.0;
         start_level[0] = 1.0e9;
         start_level[1] = 1.0e9;
         for (m = 0; m < 2; m++) begin
             current_points[m] = 0;
             offset_points[m] = 0;
+            ramp_noise_points[m] = 0;
             for (s = 0; s < 2; s++)
                 for (row = 0; row < MAX_ROWS; row++) capacitance_points[m][s][row] = 0;
         end
@@ -257,6 +288,14 @@ module ramp_adc_model (
                 lag_value[s][row][k] = d * 1.0e9;
             end else if (key == "noise") begin
                 found = $fscanf(file, "%f", noise_rms);
+            end else if (key == "reset_noise") begin
+                found = $fscanf(file, "%f", reset_rms);
+            end else if (key == "ramp_noise") begin
+                found = $fscanf(file, "%s %f %f", mode_name, a, b);
+                m = mode_name == "test";
+                ramp_noise_level[m][ramp_noise_points[m]] = a;
+                ramp_noise_value[m][ramp_noise_points[m]] = b;
+                ramp_noise_points[m]++;
             end else if (key == "start") begin
                 found = $fscanf(file, "%s %f", mode_name, a);
                 start_level[mode_name == "test"] = a;
@@ -301,6 +340,7 @@ module ramp_adc_model (
         if (!$value$plusargs("tables=%s", path))
             $fatal(1, "ramp_adc_model: give the tables as +tables=FILE");
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
+        noiseless = $test$plusargs("noiseless");
         read_tables(path);
         integrate_arrival();
     end
@@ -313,6 +353,7 @@ module ramp_adc_model (
     initial begin
         ramp_level = 0.0;
         noise_sample = 0.0;
+        ramp_draw = 0.0;
         ramp_above = 1'b0;
     end
 
@@ -326,10 +367,13 @@ module ramp_adc_model (
     always @(swap) ramp_above = above_threshold(ramp_level);
 
     // The bottom plate returns to VSSA, so RAMP drops to the start level. One noise
-    // sample serves the whole half.
+    // sample serves the whole half, and the ramp's draw the whole conversion.
     always @(negedge ped_en) begin
         if (!ramp_rst) begin
-            noise_sample = noise_rms * gaussian();
+            if (!swap) ramp_draw = gaussian();
+            noise_sample = $sqrt(noise_rms ** 2 + reset_rms ** 2) * gaussian()
+                           + ramp_noise(mode, vin) * ramp_draw;
+            if (noiseless) noise_sample = 0.0;
             ramp_level = start_level[mode];
             ramp_above = above_threshold(ramp_level);
         end

@@ -32,23 +32,24 @@ def need(path):
 def linearity(spec, out):
     figure, (transfer, inl, dnl) = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=False)
     for corner in CORNERS:
-        rows = columns(need(spec / "model" / corner / "sweep_nominal.txt"), 6)
+        rows = columns(need(spec / "model" / corner / "sweep_trimmed.txt"), 6)
         transfer.plot([row[0] for row in rows[::64]], [row[1] for row in rows[::64]],
                       color=COLOURS[corner], label=corner)
     transfer.set_xlabel("VIN (V)")
     transfer.set_ylabel("code")
     transfer.legend()
-    transfer.set_title("Normal-mode transfer, model, nominal offset")
+    transfer.set_title("Normal-mode transfer of the trimmed part, model, noise off")
 
-    for name, style in (("nominal", "-"), ("plus", ":"), ("minus", "--")):
-        rows = columns(need(spec / "model" / "tt" / f"sweep_{name}.txt"), 6)
+    for name, style in (("", "-"), ("_plus", ":"), ("_minus", "--")):
+        rows = columns(need(spec / "model" / "tt" / f"sweep_trimmed{name}.txt"), 6)
         result = measure([row[0] for row in rows], [int(row[1]) for row in rows])
         keys = sorted(result.inl)
-        inl.plot(keys, [result.inl[k] for k in keys], style, linewidth=0.7, label=f"{name} offset")
-        if name == "nominal":
+        inl.plot(keys, [result.inl[k] for k in keys], style, linewidth=0.7,
+                 label=f"{name.strip('_') or 'nominal'} offset")
+        if not name:
             dnl.plot(keys, [result.dnl[k] for k in keys], linewidth=0.7, color="tab:blue")
     inl.set_ylabel("INL (LSB)")
-    inl.set_title("tt, end-point corrected")
+    inl.set_title("tt, 50% transition levels, end-point corrected")
     inl.legend(fontsize=8)
     dnl.set_ylabel("DNL (LSB)")
     dnl.set_xlabel("code")
@@ -61,7 +62,7 @@ def linearity(spec, out):
 def ramp_current(spec, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
-        rows = columns(need(spec / "model" / corner / "current_0"), 2)
+        rows = columns(need(spec / "model" / corner / "ramp_table_trimmed" / "current_0"), 2)
         levels = [row[0] for row in rows if 0.05 <= row[0] <= 1.2]
         currents = [row[1] for row in rows if 0.05 <= row[0] <= 1.2]
         middle = currents[len(currents) // 2]

@@ -1,12 +1,22 @@
 """INL and DNL of a converter from the code transitions of a slow, uniform input sweep.
 
-Transition T(k) is the input at which the code moves from below k to k or above,
-estimated from the cumulative histogram as T(k) = inputs[0] + step * (samples with
-code < k) - step / 2, so noisy codes near a transition are allowed. The lowest and
-highest codes seen are not judged. With the end points of the judged codes taken
-as the reference, the average code width is W = (T(last + 1) - T(first)) / (last + 1 - first),
-DNL(k) = (T(k + 1) - T(k)) / W - 1 and INL(k) = (T(k) - T(first)) / W - (k - first),
-both in LSB. A missing code has DNL = -1.
+Transition T(k) is the input at which half the conversions give code k or above
+(IEEE Std 1241). From one conversion a step it is estimated with the cumulative
+histogram, T(k) = inputs[0] + step * (samples with code < k) - step / 2, which is
+exact to half a step on a noise-free sweep. The lowest and highest codes seen are
+not judged, so both transitions of every judged code lie inside the sweep. With
+the end points of the judged codes taken as the reference, the average code width
+is W = (T(last + 1) - T(first)) / (last + 1 - first), DNL(k) = (T(k + 1) - T(k)) / W - 1
+and INL(k) = (T(k) - T(first)) / W - (k - first), both in LSB. A missing code has
+DNL = -1.
+
+The histogram cannot see a code out of order, so a record is rejected when a
+code lies more than one code below the highest code before it, when a code's
+samples are split by another code, or when a code first appears after a higher
+one (two codes swapped over their whole width). A code is split when the whole
+run of another code lies between two of its samples, or when a run of at least
+MIN_SAMPLES_PER_CODE samples of another code does, which leaves room for noise
+near a transition.
 """
 
 import math
@@ -66,6 +76,58 @@ def _check_sweep(inputs, codes):
     return step
 
 
+def _check_monotonic(inputs, codes):
+    highest = codes[0]
+    for index, code in enumerate(codes):
+        if code < highest - 1:
+            raise LinearityError(
+                f"non-monotonic record: code {code} at {inputs[index]!r} V lies more than one code "
+                f"below code {highest}, seen at a lower input")
+        if code > highest:
+            highest = code
+
+    # First and last sample of each code, in the order the codes first appear
+    spans = {}
+    for index, code in enumerate(codes):
+        first, _ = spans.get(code, (index, index))
+        spans[code] = (first, index)
+    order = sorted(spans, key=lambda code: spans[code][0])
+
+    for earlier, later in zip(order, order[1:]):
+        if later < earlier:
+            raise LinearityError(
+                f"non-monotonic record: code {later} first appears at {inputs[spans[later][0]]!r} V, "
+                f"after code {earlier}")
+
+    # Runs of equal codes; a code seen again after a long run of another is split
+    runs = []
+    for index, code in enumerate(codes):
+        if runs and runs[-1][0] == code:
+            runs[-1][2] = index
+        else:
+            runs.append([code, index, index])
+    last_run = {}
+    for number, (code, first, last) in enumerate(runs):
+        if code in last_run:
+            for other, other_first, other_last in runs[last_run[code] + 1:number]:
+                if other_last - other_first + 1 >= MIN_SAMPLES_PER_CODE:
+                    raise LinearityError(
+                        f"non-monotonic record: the run of code {code} is split by code {other} "
+                        f"from {inputs[other_first]!r} V to {inputs[other_last]!r} V")
+        last_run[code] = number
+
+    # A code that starts before another and ends after it encloses that code's run
+    enclosing = order[0]
+    for code in order[1:]:
+        if spans[enclosing][1] > spans[code][1]:
+            first, last = spans[code]
+            raise LinearityError(
+                f"non-monotonic record: the run of code {enclosing} is split by code {code} "
+                f"from {inputs[first]!r} V to {inputs[last]!r} V")
+        if spans[code][1] > spans[enclosing][1]:
+            enclosing = code
+
+
 def _worst(values):
     code = max(values, key=lambda k: abs(values[k]))
     return abs(values[code]), code
@@ -75,6 +137,7 @@ def measure(inputs, codes):
     inputs = list(inputs)
     codes = list(codes)
     step = _check_sweep(inputs, codes)
+    _check_monotonic(inputs, codes)
 
     first = min(codes) + 1
     last = max(codes) - 1

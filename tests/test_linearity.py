@@ -135,6 +135,43 @@ def test_partial_end_codes_are_not_judged():
     assert result.dnl_lsb == pytest.approx(0.0, abs=EXACT)
 
 
+# Non-monotonic records
+
+def test_code_far_below_running_maximum():
+    inputs, codes = sweep()
+    # one sample in the middle of code 7 reads 5
+    index = codes.index(7) + 10
+    codes[index] = 5
+    with pytest.raises(LinearityError, match="code 5 .* more than one code below code 7"):
+        measure(inputs, codes)
+
+
+def test_run_split_by_another_code():
+    inputs, codes = sweep()
+    # the middle of code 4 reads 5 for six samples, a neighbour only one code up
+    start = codes.index(4) + 7
+    codes[start:start + 6] = [5] * 6
+    with pytest.raises(LinearityError, match="run of code 4 is split by code 5"):
+        measure(inputs, codes)
+
+
+def test_codes_swapped_over_their_width():
+    inputs, codes = sweep()
+    codes = [{4: 5, 5: 4}.get(code, code) for code in codes]
+    with pytest.raises(LinearityError, match="code 4 first appears .* after code 5"):
+        measure(inputs, codes)
+
+
+def test_dither_between_neighbours_is_allowed():
+    inputs, codes = sweep()
+    # codes 3 and 4 alternate over the last and first three samples of each
+    edge = codes.index(4)
+    codes[edge - 3:edge + 3] = [3, 4, 3, 4, 3, 4]
+    result = measure(inputs, codes)
+
+    assert result.dnl_lsb == pytest.approx(0.0, abs=EXACT)
+
+
 # Rejected sweeps
 
 def test_descending_sweep():

@@ -1,6 +1,8 @@
 * lag_table: comparator static trip and lag against common mode, slope and swap state
 
 * The command sets slope_normal and slope_test, the corner's own slopes in V/s.
+.param slope_normal = 23e3
+.param slope_test = 186e3
 * Ramps start 100 mV below VIN, so the comparator leaves saturation as in a
 * conversion, and end 50 mV above. Each is held 2 us low and 1 us high.
 .param time_normal = {0.15 / slope_normal}

@@ -1,4 +1,8 @@
-* ramp_start: RAMP level at release in each mode, from the analog top
+* ramp_start: RAMP level at release in each mode, from the analog top, at one trim code
+
+.param trim_code = 24
+
+.include $ROOT/spice/ramp_adc.spice
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
@@ -22,8 +26,14 @@ xbuf_run run run_src vddd 0 sg13g2_buf_1
 xbuf_test test test_src vddd 0 sg13g2_buf_1
 xbuf_swap swap swap_src vddd 0 sg13g2_buf_1
 
-* slope trim at its default code, 24
-xadc vdda 0 vddd 0 vin vref swap rst ped run test 0 vddd vddd 0 0 0 comp ramp_adc
+* Slope trim code as static levels at VDDD, bit k of the parameter
+vtrim5 trim5 0 {vdig * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+vtrim4 trim4 0 {vdig * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdig * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdig * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdig * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdig * (floor(trim_code) - 2 * floor(trim_code / 2))}
+xadc vdda 0 vddd 0 vin vref swap rst ped run test trim5 trim4 trim3 trim2 trim1 trim0 comp ramp_adc
 xcomp_load comp_buf comp vddd 0 sg13g2_buf_1
 
 .control

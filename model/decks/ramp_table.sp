@@ -1,3 +1,7 @@
+* ramp_table: ramp current and RAMP capacitance against RAMP, at one trim code
+
+.param trim_code = 24
+
 * RAMP spans from below the pedestal to the top of the count window
 .param ramp_low = -0.04
 .param ramp_high = 2.25
@@ -31,8 +35,14 @@ vsw_b sw_b 0 {vdd}
 xbias vdda 0 ib_opa ib_cas bias_gen
 xopamp vref x gate ib_opa vdda 0 vi_opamp
 xsource gate x ramp vped ib_cas run run_b tst tst_b vdda 0 ib_cmp ramp_source
-* slope trim at its default code, 24
-xcap ramp vped rst ped ped_b 0 0 vdda vdda 0 0 0 ramp_cap
+* Slope trim code as static levels at VDDA, bit k of the parameter
+vtrim5 trim5 0 {vdd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+vtrim4 trim4 0 {vdd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim3 trim3 0 {vdd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim2 trim2 0 {vdd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim1 trim1 0 {vdd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim0 trim0 0 {vdd * (floor(trim_code) - 2 * floor(trim_code / 2))}
+xcap ramp vped rst ped ped_b 0 trim5 trim4 trim3 trim2 trim1 trim0 ramp_cap
 xswap ramp vin inp inn sw sw_b vdda 0 swap_network
 xcmp inp inn comp ib_cmp vdda 0 vddd 0 comparator
 xsync comp_buf comp vddd 0 sg13g2_buf_1
