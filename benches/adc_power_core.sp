@@ -32,7 +32,8 @@ xcore clk rst_n start test_mode comp trim_code_5 trim_code_4 trim_code_3 trim_co
 + count_a_10 count_a_9 count_a_8 count_a_7 count_a_6 count_a_5 count_a_4 count_a_3 count_a_2 count_a_1 count_a_0
 + count_b_10 count_b_9 count_b_8 count_b_7 count_b_6 count_b_5 count_b_4 count_b_3 count_b_2 count_b_1 count_b_0
 + code_10 code_9 code_8 code_7 code_6 code_5 code_4 code_3 code_2 code_1 code_0
-+ clip_low clip_high trim_5 trim_4 trim_3 trim_2 trim_1 trim_0 vcore 0 adc_ctrl_core
++ clip_low clip_high trim_5 trim_4 trim_3 trim_2 trim_1 trim_0
++ code_fine_11 code_fine_10 code_fine_9 code_fine_8 code_fine_7 code_fine_6 code_fine_5 code_fine_4 code_fine_3 code_fine_2 code_fine_1 code_fine_0 vcore 0 adc_ctrl_core
 
 * Every output drives one kit buffer input, the buffers on their own supply
 xload_swap load_swap swap vload 0 sg13g2_buf_1
@@ -83,5 +84,17 @@ xload_trim_3 load_trim_3 trim_3 vload 0 sg13g2_buf_1
 xload_trim_2 load_trim_2 trim_2 vload 0 sg13g2_buf_1
 xload_trim_1 load_trim_1 trim_1 vload 0 sg13g2_buf_1
 xload_trim_0 load_trim_0 trim_0 vload 0 sg13g2_buf_1
+xload_code_fine_11 load_code_fine_11 code_fine_11 vload 0 sg13g2_buf_1
+xload_code_fine_10 load_code_fine_10 code_fine_10 vload 0 sg13g2_buf_1
+xload_code_fine_9 load_code_fine_9 code_fine_9 vload 0 sg13g2_buf_1
+xload_code_fine_8 load_code_fine_8 code_fine_8 vload 0 sg13g2_buf_1
+xload_code_fine_7 load_code_fine_7 code_fine_7 vload 0 sg13g2_buf_1
+xload_code_fine_6 load_code_fine_6 code_fine_6 vload 0 sg13g2_buf_1
+xload_code_fine_5 load_code_fine_5 code_fine_5 vload 0 sg13g2_buf_1
+xload_code_fine_4 load_code_fine_4 code_fine_4 vload 0 sg13g2_buf_1
+xload_code_fine_3 load_code_fine_3 code_fine_3 vload 0 sg13g2_buf_1
+xload_code_fine_2 load_code_fine_2 code_fine_2 vload 0 sg13g2_buf_1
+xload_code_fine_1 load_code_fine_1 code_fine_1 vload 0 sg13g2_buf_1
+xload_code_fine_0 load_code_fine_0 code_fine_0 vload 0 sg13g2_buf_1
 
 .end

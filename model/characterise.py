@@ -237,7 +237,7 @@ def model_sweep(folder, binary, tables, name, low, step, points, test=False):
     text = run(command, folder, f"model_{name}.log")
     if "FATAL" in text.upper() or "ERROR" in text.upper():
         raise CharacterisationError(f"model run {name} failed, see {folder / f'model_{name}.log'}")
-    rows = columns(output, 6)
+    rows = columns(output, 7)
     if len(rows) != points:
         raise CharacterisationError(f"model run {name}: {len(rows)} conversions of {points}")
     return rows

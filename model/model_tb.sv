@@ -16,6 +16,7 @@ module model_tb;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
     logic [5:0]  trim;
+    logic [11:0] code_fine;
     real         vin = 0.0;
     real         vref = 1.2;
 
@@ -59,7 +60,7 @@ module model_tb;
                 waited++;
             end
             if (!done) $fatal(1, "model_tb: no done at %g V", vin);
-            $fdisplay(file, "%.9f %0d %0d %0d %0d %0d", vin, code, count_a, count_b, clip_low, clip_high);
+            $fdisplay(file, "%.9f %0d %0d %0d %0d %0d %0d", vin, code, count_a, count_b, clip_low, clip_high, code_fine);
         end
 
         $fclose(file);

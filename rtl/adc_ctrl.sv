@@ -5,6 +5,7 @@
 // quantise half a clock apart and their rounded average cancels the offset.
 // clip_low is also raised when the average does not exceed the mode's zero
 // constant, so a saturated code at the bottom of the range is never silent.
+// code_fine gives the same result at half-count resolution, without the rounding.
 // The slope trim is taken from trim_code on every idle clock and held through a
 // conversion, so the ramp capacitor cannot change under a count.
 
@@ -31,7 +32,8 @@ module adc_ctrl #(
     output logic [10:0] code,
     output logic        clip_low,
     output logic        clip_high,
-    output logic [5:0]  trim
+    output logic [5:0]  trim,
+    output logic [11:0] code_fine
 );
 
     // Half-conversion timing, in clocks from the half's start
@@ -93,6 +95,12 @@ module adc_ctrl #(
     assign average = sum[11:1];
     assign zero = test_en ? 11'(ZERO_TEST) : 11'(ZERO_NORMAL);
     assign at_zero = average <= zero;
+
+    // Half-count result
+    // Taken from code and the sum's parity, not from zero, because test_en follows
+    // test_mode while idle. Whenever code is above 0, 2 x code less the parity is the
+    // sum less twice the zero constant of the conversion's own mode.
+    assign code_fine = code == 11'd0 ? 12'd0 : {code, 1'b0} - 12'(count_a[0] ^ count_b[0]);
 
     // Sequencer and counter
     always_ff @(posedge clk or negedge rst_n) begin

@@ -32,7 +32,7 @@ def need(path):
 def linearity(spec, out):
     figure, (transfer, inl, dnl) = plt.subplots(3, 1, figsize=(6.4, 7.2), sharex=False)
     for corner in CORNERS:
-        rows = columns(need(spec / "model" / corner / "sweep_nominal.txt"), 6)
+        rows = columns(need(spec / "model" / corner / "sweep_nominal.txt"), 7)
         transfer.plot([row[0] for row in rows[::64]], [row[1] for row in rows[::64]],
                       color=COLOURS[corner], label=corner)
     transfer.set_xlabel("VIN (V)")
@@ -41,7 +41,7 @@ def linearity(spec, out):
     transfer.set_title("Normal-mode transfer, model, nominal offset")
 
     for name, style in (("nominal", "-"), ("plus", ":"), ("minus", "--")):
-        rows = columns(need(spec / "model" / "tt" / f"sweep_{name}.txt"), 6)
+        rows = columns(need(spec / "model" / "tt" / f"sweep_{name}.txt"), 7)
         result = measure([row[0] for row in rows], [int(row[1]) for row in rows])
         keys = sorted(result.inl)
         inl.plot(keys, [result.inl[k] for k in keys], style, linewidth=0.7, label=f"{name} offset")

@@ -16,6 +16,7 @@ module adc_ctrl_reset_tb;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
     logic [5:0]  trim;
+    logic [11:0] code_fine;
 
     localparam int TRIM_DEFAULT = 24;
 
@@ -30,7 +31,7 @@ module adc_ctrl_reset_tb;
     // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction XOR is used.
     task automatic check_known(input string when);
         checks++;
-        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high, trim}) === 1'bx) begin
+        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high, trim, code_fine}) === 1'bx) begin
             reset_unknowns++;
             $display("unknown output %s at %0t ns", when, $realtime);
         end

@@ -28,6 +28,7 @@ module adc_ctrl_tb;
     logic [10:0] count_a, count_b, code;
     logic        clip_low, clip_high;
     logic [5:0]  trim;
+    logic [11:0] code_fine;
     real         vin = 0.6;
     real         vref = 1.2;
 
@@ -93,7 +94,7 @@ module adc_ctrl_tb;
 
     // Icarus 13 gives $isunknown of a concatenation as 1, so the reduction XOR is used.
     task automatic check_known;
-        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high, trim}) === 1'bx)
+        if ((^{swap, ramp_rst, ped_en, ramp_en, test_en, busy, done, count_a, count_b, code, clip_low, clip_high, trim, code_fine}) === 1'bx)
             reset_unknowns++;
     endtask
 
@@ -133,7 +134,7 @@ module adc_ctrl_tb;
     endtask
 
     task automatic convert(input real first, input real second, input logic mode);
-        int expect_a, expect_b, expect_code, window, zero, cycles;
+        int expect_a, expect_b, expect_code, expect_fine, window, zero, cycles;
         logic low_a, high_a, low_b, high_b, low_code;
         logic [5:0] held, next;
 
@@ -146,6 +147,8 @@ module adc_ctrl_tb;
         expect_code = (expect_a + expect_b + 1) / 2 - zero;
         low_code = expect_code <= 0;
         if (low_code) expect_code = 0;
+        expect_fine = expect_a + expect_b - 2 * zero;
+        if (expect_fine < 0) expect_fine = 0;
 
         // A new trim code for each conversion, set with start, and another one sent while it runs
         held = 6'($urandom_range(0, 63));
@@ -185,11 +188,17 @@ module adc_ctrl_tb;
             fail($sformatf("mode %0d trips %0.3f %0.3f: counts %0d %0d code %0d clips %b%b, expected %0d %0d code %0d clips %b%b",
                            mode, first, second, count_a, count_b, code, clip_low, clip_high,
                            expect_a, expect_b, expect_code, low_a | low_b | low_code, high_a | high_b));
+        if (code_fine != expect_fine)
+            fail($sformatf("mode %0d trips %0.3f %0.3f: code_fine %0d, expected %0d",
+                           mode, first, second, code_fine, expect_fine));
 
-        // Results stay put while idle
-        repeat (20) @(negedge clk);
+        // Results stay put while idle, with test_mode moved for the next conversion.
+        // test_en follows test_mode while idle, so this catches a zero constant taken from it.
+        repeat (10) @(negedge clk);
+        test_mode = ~mode;
+        repeat (10) @(negedge clk);
         if (busy) fail("a start while busy began another conversion");
-        if (count_a != expect_a || count_b != expect_b || code != expect_code)
+        if (count_a != expect_a || count_b != expect_b || code != expect_code || code_fine != expect_fine)
             fail("results changed while idle");
     endtask
 
@@ -233,6 +242,10 @@ module adc_ctrl_tb;
         convert(13.3, 13.3, 1'b0);
         convert(1.3, 1.3, 1'b1);
         convert(2.3, 2.3, 1'b1);
+
+        // Sums one above twice the zero constants, the smallest odd code_fine
+        convert(12.3, 12.8, 1'b0);
+        convert(1.3, 1.8, 1'b1);
 
         // Half-clock interleave: trips just either side of the half point
         convert(10.45, 10.45, 1'b0);
