@@ -32,9 +32,9 @@ MEASURE = {"measure_0v2": (0.2, "test", "12u"), "measure_0v8": (0.8, "test", "26
 ZERO = (0.0, "normal", "12u")
 
 
-def record(figures, mode, volts, source):
+def record(figures, mode, trim_code, volts, source):
     count_a, count_b, code, clip_low, clip_high = (round(value) for value in take(figures, FIELDS, source))
-    return Conversion(mode, volts, count_a, count_b, code, clip_low, clip_high, 0)
+    return Conversion(mode, trim_code, volts, count_a, count_b, code, clip_low, clip_high, 0)
 
 
 def conversions(run_dir, init, includes, code, points):
@@ -45,7 +45,7 @@ def conversions(run_dir, init, includes, code, points):
         folders[run_dir / tag] = {"run.sp": deck(ROOT / "benches/conversion.sp", includes, ROOT, params),
                                   ".spiceinit": init}
     figures = run_all(folders)
-    return {tag: record(figures[tag], mode, volts, f"conversion.sp in {tag}")
+    return {tag: record(figures[tag], mode, code, volts, f"conversion.sp in {tag}")
             for tag, (volts, mode, stop) in points.items()}
 
 

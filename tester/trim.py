@@ -2,10 +2,10 @@
 
 import math
 
-from tester.procedure import Conversion, TesterError
+from tester.record import TRIM_CODES, Conversion, TesterError
 
 DEFAULT_CODE = 24
-CODES = range(64)
+CODES = TRIM_CODES
 
 # The ramp capacitor is 0.16 pF x (101 + code), 20 pF at the default code, and the
 # counts over a fixed input span scale with it.
@@ -20,8 +20,9 @@ TARGET_WINDOW = (1024.0, 1088.0)
 TARGET_COUNTS = 1056.0
 
 # A difference of two sums is quantised to within 2 counts. At 0.6 V apart that moves
-# the full scale by at most 2 counts, a quarter of one trim step near the target.
-MIN_SPAN_V = 0.6
+# the full scale by at most 2 counts, a quarter of one trim step near the target. The
+# tester's points at 0.2 and 0.8 V may each be 1 mV off, so 0.598 V is accepted.
+MIN_SPAN_V = 0.598
 
 
 def _usable(conversion, name):

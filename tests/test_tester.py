@@ -35,24 +35,35 @@ def run_command(record, output):
         cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-# Ideal staircase, worked by hand:
-# test slope (171 - 51) / (2 * 0.6 V) = 100 counts/V, ratio 120 / 60 = 2,
-# offset (-1 + 0.5) / 2 = -0.25 counts = -2.5 mV, normal slope (1801 - 201) / (2 * 1 V) = 800 counts/V,
-# gain 1.25 mV per count, zero code (201 + 0.5) / 2 - 14 - 80 = 6.75,
-# slope tolerance 0.01 + 2 / 120 + 2 / 1600
+# Ideal part, worked by hand:
+# test slope (161 - 51) / (2 * 0.6 V) = 91.667 counts/V, ratio 110 / 56 = 1.9643,
+# offset (-1 + 0.5) / 2 = -0.25 counts = -0.25 / 91.667 V = -2.7273 mV,
+# full scale at code 24 (161 - 51) / 2 * 1.2 / 0.6 * 8 = 880 counts, so code 49 (880 * 150 / 125 = 1056),
+# normal slope (1975 - 215) / (2 * 1 V) = 880 counts/V, exactly 8 * 91.667 * 150 / 125,
+# 1 / 1760 V per count of the sum, sum 215 - 0.1 * 1760 = 39 at 0 V,
+# slope tolerance 0.01 + 2 / 110 + 2 / 1760
+IDEAL_OFFSET_MV = -0.25 * 1.2 / 110 * 1e3
+
 
 def test_ideal_record():
     calibration = run("ideal.rec")
 
-    assert calibration.gain_v == pytest.approx(1.25e-3, rel=EXACT)
-    assert calibration.zero_code == pytest.approx(6.75, rel=EXACT)
-    assert calibration.test_slope == pytest.approx(100.0, rel=EXACT)
-    assert calibration.test_ratio == pytest.approx(2.0, rel=EXACT)
+    assert calibration.trim_code == 49
+    assert calibration.sum_gain_v == pytest.approx(1 / 1760, rel=EXACT)
+    assert calibration.sum_zero == pytest.approx(39.0, rel=EXACT)
+    assert calibration.test_slope == pytest.approx(110 / 1.2, rel=EXACT)
+    assert calibration.test_ratio == pytest.approx(110 / 56, rel=EXACT)
     assert calibration.offset_counts == pytest.approx(-0.25, rel=EXACT)
-    assert calibration.offset_mv == pytest.approx(-2.5, rel=EXACT)
+    assert calibration.offset_mv == pytest.approx(IDEAL_OFFSET_MV, rel=EXACT)
     assert calibration.slope_error == pytest.approx(0.0, abs=EXACT)
-    assert calibration.slope_tolerance == pytest.approx(0.01 + 2 / 120 + 2 / 1600, rel=EXACT)
-    assert calibration.volts(87) == pytest.approx(1.25e-3 * (87 - 6.75), rel=EXACT)
+    assert calibration.slope_tolerance == pytest.approx(0.01 + 2 / 110 + 2 / 1760, rel=EXACT)
+    assert calibration.volts(215) == pytest.approx(0.1, rel=EXACT)
+    assert calibration.volts(1975) == pytest.approx(1.1, rel=EXACT)
+    assert calibration.volts(1000) == pytest.approx((1000 - 39) / 1760, rel=EXACT)
+
+
+def test_trim_choice():
+    assert procedure.choose_trim(read_record(IDEAL)) == 49
 
 
 def test_command_writes_calibration(tmp_path):
@@ -62,52 +73,67 @@ def test_command_writes_calibration(tmp_path):
     assert done.returncode == 0, done.stderr
     assert done.stdout.startswith("PASS")
     written = json.loads(output.read_text())
-    assert written["gain_v"] == pytest.approx(1.25e-3, rel=EXACT)
-    assert written["zero_code"] == pytest.approx(6.75, rel=EXACT)
-    assert written["offset_mv"] == pytest.approx(-2.5, rel=EXACT)
+    assert written["trim_code"] == 49
+    assert written["sum_gain_v"] == pytest.approx(1 / 1760, rel=EXACT)
+    assert written["sum_zero"] == pytest.approx(39.0, rel=EXACT)
+    assert written["offset_mv"] == pytest.approx(IDEAL_OFFSET_MV, rel=EXACT)
     assert [path.name for path in tmp_path.iterdir()] == ["part.json"]
 
 
 # Slope errors
 
 def test_test_slope_doubled():
-    with pytest.raises(procedure.TesterError, match="test-mode slope of 200.00 counts/V"):
+    with pytest.raises(procedure.TesterError, match="test-mode slope of 183.33 counts/V"):
         run("test_slope_double.rec")
 
 
 def test_normal_slope_halved():
-    with pytest.raises(procedure.TesterError, match="normal-mode slope of 400.0 counts/V"):
+    with pytest.raises(procedure.TesterError, match="normal-mode slope of 440.0 counts/V"):
         run("normal_slope_half.rec")
 
 
 def test_slopes_disagree():
-    with pytest.raises(procedure.TesterError, match=r"\+6\.25% from eight times the test-mode slope"):
+    with pytest.raises(procedure.TesterError,
+                       match=r"\+6\.25% from eight times the test-mode slope scaled to trim code 49"):
         run("slope_mismatch.rec")
 
 
 def test_ratio_outside(tmp_path):
-    path = variant(tmp_path, "test 0.5 55 56 53 0 0", "test 0.5 59 60 57 0 0")
-    with pytest.raises(procedure.TesterError, match="test ratio of 1.765"):
+    # 110 / 60
+    path = variant(tmp_path, "test 24 0.5 53 54 51 0 0", "test 24 0.5 55 56 53 0 0")
+    with pytest.raises(procedure.TesterError, match="test ratio of 1.833"):
         calibrate(read_record(path))
 
 
-# Unequal half counts: offset (count_a - count_b + 0.5) / 2 counts at 100 counts/V
+# The same sums with 0.5 V applied 1 mV high and 0.8 V 1 mV low give
+# 110 / 0.599 / (56 / 0.301) * 2 = 1.97412 against 1.96429 at the nominal inputs.
+def test_ratio_from_applied_inputs(tmp_path):
+    path = variant(tmp_path, "test 24 0.5 53 54 51 0 0", "test 24 0.501 53 54 51 0 0")
+    path.write_text(path.read_text().replace("test 24 0.8 80 81 78 0 0", "test 24 0.799 80 81 78 0 0"))
+    calibration = calibrate(read_record(path))
+    assert calibration.test_ratio == pytest.approx(110 / 0.599 / (56 / 0.301) * 2, rel=EXACT)
+    assert calibration.test_ratio == pytest.approx(1.97412, abs=1e-5)
+
+
+# Unequal half counts: offset (count_a - count_b + 0.5) / 2 counts at 110 / 1.2 counts/V
 
 @pytest.mark.parametrize("name, counts, millivolts", [
-    ("offset_a_high.rec", 0.75, 7.5),
-    ("offset_b_high.rec", -1.25, -12.5),
+    ("offset_a_high.rec", 0.75, 8.18182),
+    ("offset_b_high.rec", -1.25, -13.63636),
 ])
 def test_offset_sign_and_size(name, counts, millivolts):
     calibration = run(name)
 
     assert calibration.offset_counts == pytest.approx(counts, rel=EXACT)
-    assert calibration.offset_mv == pytest.approx(millivolts, rel=EXACT)
-    assert calibration.gain_v == pytest.approx(1.25e-3, rel=EXACT)
+    assert calibration.offset_mv == pytest.approx(millivolts, abs=1e-5)
+    assert calibration.sum_gain_v == pytest.approx(1 / 1760, rel=EXACT)
+    assert calibration.sum_zero == pytest.approx(39.0, rel=EXACT)
 
 
+# 1.25 and -1.75 counts
 @pytest.mark.parametrize("name, millivolts", [
-    ("offset_a_fail.rec", r"\+12\.50 mV"),
-    ("offset_b_fail.rec", r"-17\.50 mV"),
+    ("offset_a_fail.rec", r"\+13\.64 mV"),
+    ("offset_b_fail.rec", r"-19\.09 mV"),
 ])
 def test_offset_outside(name, millivolts):
     with pytest.raises(procedure.TesterError, match=f"comparator offset of {millivolts}"):
@@ -155,38 +181,55 @@ def test_missing_record(tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("ramp_adc tester record 1", "ramp_adc tester record 2", "expected the header"),
-    ("test 0.8 85 86 83 0 0", "test 0.8 85 193 139 0 1", "count_b of 193 lies outside the test window"),
-    ("test 0.8 85 86 83 0 0", "test 0.8 85 86 84 0 0", "code 84 does not match"),
-    ("test 0.8 85 86 83 0 0", "test 0.8 85 86 83 1 0", "clip_low is 1"),
-    ("test 0.8 85 86 83 0 0", "test 0.8 85 86 83 0 1", "clip_high is set"),
-    ("test 0.8 85 86 83 0 0", "test 0.8 85 86 83 0 0 1", "expected 'mode input_v"),
-    ("test 0.8 85 86 83 0 0", "fast 0.8 85 86 83 0 0", "mode must be normal or test"),
-    ("test 0.8 85 86 83 0 0", "test 1.3 85 86 83 0 0", "outside 0 to 1.2 V"),
-    ("end 6", "end 6\ntest 0.8 85 86 83 0 0", "text after the end line"),
+    ("ramp_adc tester record 2", "ramp_adc tester record 3", "expected the header"),
+    ("test 24 0.8 80 81 78 0 0", "test 24 0.8 80 193 134 0 1", "count_b of 193 lies outside the test window"),
+    ("test 24 0.8 80 81 78 0 0", "test 24 0.8 80 81 79 0 0", "code 79 does not match"),
+    ("test 24 0.8 80 81 78 0 0", "test 24 0.8 80 81 78 1 0", "clip_low is 1"),
+    ("test 24 0.8 80 81 78 0 0", "test 24 0.8 80 81 78 0 1", "clip_high is set"),
+    ("test 24 0.8 80 81 78 0 0", "test 24 0.8 80 81 78 0 0 1", "expected 'mode trim input_v"),
+    ("test 24 0.8 80 81 78 0 0", "test 0.8 80 81 78 0 0", "expected 'mode trim input_v"),
+    ("test 24 0.8 80 81 78 0 0", "fast 24 0.8 80 81 78 0 0", "mode must be normal or test"),
+    ("test 24 0.8 80 81 78 0 0", "test 24 1.3 80 81 78 0 0", "outside 0 to 1.2 V"),
+    ("test 24 0.8 80 81 78 0 0", "test 64 0.8 80 81 78 0 0", "trim code 64 lies outside 0 to 63"),
+    ("test 24 0.8 80 81 78 0 0", "test x 0.8 80 81 78 0 0", "trim is not an integer"),
+    ("end 6", "end 6\ntest 24 0.8 80 81 78 0 0", "text after the end line"),
 ])
 def test_inconsistent_record(tmp_path, old, new, message):
     with pytest.raises(procedure.TesterError, match=message):
         read_record(variant(tmp_path, old, new))
 
 
+def test_version_1_refused(tmp_path):
+    path = tmp_path / "old.rec"
+    path.write_text("ramp_adc tester record 1\ntest 0.2 25 26 23 0 0\nend 1\n")
+    with pytest.raises(procedure.TesterError, match="version 1 record gives no trim code"):
+        read_record(path)
+
+    done = run_command(path, tmp_path / "part.json")
+    assert done.returncode == 1
+    assert "version 1" in done.stderr
+    assert not (tmp_path / "part.json").exists()
+
+
 def test_zero_count_needs_clip_low(tmp_path):
-    path = variant(tmp_path, "test 0.0 5 6 3 0 0", "test 0.0 0 6 0 0 0")
+    path = variant(tmp_path, "test 24 0.0 7 8 5 0 0", "test 24 0.0 0 8 1 1 0")
+    assert read_record(path)[0].clip_low
+    path = variant(tmp_path, "test 24 0.0 7 8 5 0 0", "test 24 0.0 0 8 1 0 0")
     with pytest.raises(procedure.TesterError, match="clip_low is 0"):
         read_record(path)
 
 
 def test_full_window_without_clip_high(tmp_path):
     # a half that trips on the edge that fills the window keeps clip_high low
-    path = variant(tmp_path, "test 0.0 5 6 3 0 0", "test 0.0 191 192 189 0 0")
+    path = variant(tmp_path, "test 24 0.0 7 8 5 0 0", "test 24 0.0 191 192 189 0 0")
     assert len(read_record(path)) == 6
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("normal 1.1 900 901 887 0 0\n", "", "no normal conversion at 1.1 V"),
-    ("test 0.2 25 26 23 0 0", "test 0.21 25 26 23 0 0", "no test conversion at 0.2 V"),
-    ("end 6", "test 0.5 55 56 53 0 0\nend 7", "two test conversions at 0.5 V"),
-    ("normal 1.1 900 901 887 0 0", "normal 1.1 1536 1536 1522 0 1", "normal conversion at 1.1 V .* is clipped"),
+    ("normal 49 1.1 987 988 974 0 0\n", "", "no normal conversion at 1.1 V at trim code 49"),
+    ("test 24 0.2 25 26 23 0 0", "test 24 0.21 25 26 23 0 0", "no test conversion at 0.2 V at trim code 24"),
+    ("end 6", "test 24 0.5 53 54 51 0 0\nend 7", "two test conversions at 0.5 V"),
+    ("normal 49 1.1 987 988 974 0 0", "normal 49 1.1 1536 1536 1522 0 1", "normal conversion at 1.1 V .* is clipped"),
 ])
 def test_required_conversions(tmp_path, old, new, message):
     if new == "":
@@ -197,3 +240,24 @@ def test_required_conversions(tmp_path, old, new, message):
         path = variant(tmp_path, old, new)
     with pytest.raises(procedure.TesterError, match=message):
         calibrate(read_record(path))
+
+
+# Each part of the flow at its own code: test mode at the default code, normal mode at the chosen one
+
+@pytest.mark.parametrize("old, new, message", [
+    ("test 24 0.2 25 26 23 0 0", "test 49 0.2 25 26 23 0 0",
+     "no test conversion at 0.2 V at trim code 24, the default code"),
+    ("normal 49 0.1 107 108 94 0 0", "normal 24 0.1 107 108 94 0 0",
+     "no normal conversion at 0.1 V at trim code 49, the code chosen from the test-mode conversions"),
+    ("normal 49 1.1 987 988 974 0 0", "normal 48 1.1 987 988 974 0 0", "no normal conversion at 1.1 V at trim code 49"),
+])
+def test_conversions_at_the_wrong_code(tmp_path, old, new, message):
+    with pytest.raises(procedure.TesterError, match=message):
+        calibrate(read_record(variant(tmp_path, old, new)))
+
+
+def test_conversions_at_other_codes_ignored(tmp_path):
+    extra = "test 49 0.2 30 31 28 0 0\nnormal 24 0.1 90 91 77 0 0\nend 8"
+    calibration = calibrate(read_record(variant(tmp_path, "end 6", extra)))
+    assert calibration.trim_code == 49
+    assert calibration.sum_zero == pytest.approx(39.0, rel=EXACT)

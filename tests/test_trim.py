@@ -13,12 +13,13 @@ EXACT = 1e-12
 
 
 def conversion(input_v, count_a, count_b, mode="normal", line=1):
-    """A record line with code and clip flags formed as the controller forms them."""
+    """A record line at the default code with code and clip flags formed as the controller forms them."""
     window, zero = (1536, 14) if mode == "normal" else (192, 3)
     average = (count_a + count_b + 1) // 2
     clip_low = int(count_a == 0 or count_b == 0 or average <= zero)
     clip_high = int(window in (count_a, count_b))
-    return procedure.Conversion(mode, input_v, count_a, count_b, max(0, average - zero), clip_low, clip_high, line)
+    return procedure.Conversion(mode, 24, input_v, count_a, count_b, max(0, average - zero), clip_low, clip_high,
+                                line)
 
 
 # Known part, worked by hand: sums 298 at 0.15 V and 1840 at 1.05 V, so
@@ -99,6 +100,13 @@ def test_test_mode_reading():
     high = conversion(0.8, 93, 95, mode="test", line=2)
     assert full_scale_counts(low, high) == pytest.approx(1024.0, rel=EXACT)
     assert choose_code(full_scale_counts(low, high)) == 28
+
+
+# The tester's points may each lie 1 mV inward: (188 - 60) / 2 * 1.2 / 0.598 * 8 = 1027.4
+def test_test_mode_points_within_tolerance():
+    low = conversion(0.201, 31, 29, mode="test")
+    high = conversion(0.799, 93, 95, mode="test", line=2)
+    assert full_scale_counts(low, high) == pytest.approx(64 * 1.2 / 0.598 * 8, rel=1e-9)
 
 
 def test_refuses_mixed_modes():
