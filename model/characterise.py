@@ -243,7 +243,7 @@ def model_sweep(folder, binary, tables, name, low, step, points, options=(), rep
                f"+vin_low={low:.9f}", f"+vin_step={step:.9e}", f"+points={points}",
                f"+repeat={repeats}", f"+seed={SEED}", *options]
     run(command, folder, f"model_{name}.log")
-    rows = columns(output, 6)
+    rows = columns(output, 7)
     if len(rows) != points * repeats:
         raise CharacterisationError(f"model run {name}: {len(rows)} conversions of {points * repeats}")
     return rows
