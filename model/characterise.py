@@ -212,6 +212,12 @@ def shifted(offsets, sign):
     return [(swap, vin_level, value + (cover if swap == 0 else -cover)) for swap, vin_level, value in offsets]
 
 
+def largest_difference(model_values, transistor_values):
+    if len(model_values) != len(transistor_values) or not model_values:
+        raise CharacterisationError(f"{len(model_values)} model values against {len(transistor_values)} from transistors")
+    return max(abs(int(model) - int(transistor)) for model, transistor in zip(model_values, transistor_values))
+
+
 def worst(results):
     """Largest INL and largest DNL magnitude over the offset runs, each from its own run."""
     if not results:
@@ -429,24 +435,21 @@ def trimmed(folder):
     print(f"lag_b_ns = {lag_b:.4g}")
     print(f"delay_ns = {delay:.4g}")
 
-    normal_errors = []
     for volts, row in zip(NORMAL_POINTS, normal_rows):
-        tag = label(volts)
-        transistor = converted[volts].code
-        normal_errors.append(abs(int(row[1]) - transistor))
-        print(f"normal_code_{tag}_transistor = {transistor}")
-        print(f"normal_code_{tag}_model = {int(row[1])}")
-    print(f"normal_code_error = {max(normal_errors)}")
+        print(f"normal_code_{label(volts)}_transistor = {converted[volts].code}")
+        print(f"normal_code_{label(volts)}_model = {int(row[1])}")
+    print(f"normal_code_error = "
+          f"{largest_difference([row[1] for row in normal_rows], [converted[v].code for v in NORMAL_POINTS])}")
 
-    count_errors = []
+    model_counts, transistor_counts = [], []
     for volts, row in zip(TEST_POINTS, test_rows):
-        tag = label(volts)
-        transistor = measured[volts]
-        for half, model_count, transistor_count in (("a", row[2], transistor.count_a), ("b", row[3], transistor.count_b)):
-            count_errors.append(abs(int(model_count) - transistor_count))
-            print(f"test_count_{half}_{tag}_transistor = {transistor_count}")
-            print(f"test_count_{half}_{tag}_model = {int(model_count)}")
-    print(f"test_count_error = {max(count_errors)}")
+        for half, model_count, transistor_count in (("a", row[2], measured[volts].count_a),
+                                                    ("b", row[3], measured[volts].count_b)):
+            model_counts.append(model_count)
+            transistor_counts.append(transistor_count)
+            print(f"test_count_{half}_{label(volts)}_transistor = {transistor_count}")
+            print(f"test_count_{half}_{label(volts)}_model = {int(model_count)}")
+    print(f"test_count_error = {largest_difference(model_counts, transistor_counts)}")
     model_code = int(test_rows[TEST_POINTS.index(0.5)][1])
     print(f"model_code_0v5 = {model_code}")
     print(f"transistor_code_0v5 = {measured[0.5].code}")
