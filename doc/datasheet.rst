@@ -85,6 +85,9 @@ The controller ``adc_ctrl`` (``rtl/adc_ctrl.sv``):
    * - code [10:0]
      - out
      - round((count_a + count_b) / 2) less 14 (normal) or 3 (test), 0 at the bottom
+   * - code_fine [11:0]
+     - out
+     - count_a + count_b less 28 (normal) or 6 (test), 0 at the bottom: the result at half-count resolution, one LSB of code_fine is half a code
    * - clip_low, clip_high
      - out
      - a half tripped at release or the code is at the bottom, a half ran to the end of its window
