@@ -266,9 +266,9 @@ The controller passes its testbench around the model with no failed check and it
 Linearity
 ---------
 
-INL and DNL are measured from code transitions with the project's own linearity code (``tester/linearity.py``). The input is swept slowly and uniformly, transition T(k) is the input where the code moves from below k to k or above, and the lowest and highest codes seen are not judged. The end points of the judged codes fix offset and gain, so the unit is the converter's own average code width W, which is the LSB at that corner, not 1.2 V / 1024. DNL(k) = (T(k + 1) - T(k)) / W - 1 and INL(k) = (T(k) - T(first)) / W - (k - first). The full-scale count, which sets the resolution, is set by the trim (section Slope trim).
+INL and DNL are taken from the transition levels T(k), the input at which half the conversions give code k or above (IEEE Std 1241). We find them on the real-number model (``model/ramp_adc_model.sv``), because a sweep of 16 inputs to an LSB is far too long for transistors, and with the model's noise set to zero. Every conversion at an input then gives the same code, so the first input that reads k or above is the 50% point to within half a step, a sixteenth of an LSB. Noise is judged on its own, as transition noise (section Noise). Only codes whose two transitions both lie inside the sweep are judged. The end points of the judged codes fix offset and gain, so the unit is the converter's own average code width W, the LSB of that part. DNL(k) = (T(k + 1) - T(k)) / W - 1 and INL(k) = (T(k) - T(first)) / W - (k - first). The linearity code (``tester/linearity.py``) refuses a record with a code out of order, so a swapped or non-monotonic code cannot pass as a good one.
 
-The figures come from the real-number model (``model/ramp_adc_model.sv``), because a sweep of 16 inputs to an LSB is too long for transistors. At each corner the ``model`` bench first simulates the blocks on transistors: the ramp current against RAMP in both modes, the RAMP capacitance against RAMP with the reset switch, the swap network and the comparator attached, the comparator's static trip and its lag against common mode and slope in both swap states, its .noise rms and the ramp's start level. The model then converts 0 to 1.2 V in 16,385 steps around the real controller in Icarus, three times: with the nominal offset, and with raw offsets of +7.5 and -7.5 mV, which covers the 3-sigma raw offset (-6.5 to +2.2 mV). INL and DNL are the worst of the three. The model runs at the default trim code, with each corner's untrimmed slope.
+At each corner the ``model`` bench first trims the part as the tester does, from test-mode conversions of 0.2 and 0.8 V on transistors at the default code. It then takes the model's tables from block runs at that corner and at the chosen code: the ramp current against RAMP in both modes, the RAMP capacitance with the reset switch, the swap network and the comparator attached, the comparator's static trip and lag against common mode and slope in both swap states, and the ramp's start level. The model converts 0 to 1.2 V in 16,385 steps around the real controller in Icarus, three times. One run has the corner's nominal offset, and in the other two the offset table of each swap state is shifted by +/- 3 sigma of the raw offset, in opposite directions. Sigma is 1.72 mV, from the 30-sample mismatch run of ``swap_offset`` at tt, and the shift is applied about each corner's own nominal offset. INL and DNL are the worst of the three.
 
 .. list-table::
    :header-rows: 1
@@ -277,36 +277,108 @@ The figures come from the real-number model (``model/ramp_adc_model.sv``), becau
      - tt
      - ss_cold
      - ff_hot
+   * - Trim code
+     - TT_CODE
+     - 3
+     - 59
    * - INL, nominal offset
-     - 0.33 LSB
+     - TT_INL_N
+     - 0.20 LSB
      - 0.28 LSB
-     - 0.44 LSB
-   * - INL, +7.5 mV
-     - 0.43 LSB
-     - 0.24 LSB
-     - 0.36 LSB
-   * - INL, -7.5 mV
-     - 0.41 LSB
-     - 0.54 LSB
-     - 0.36 LSB
+   * - INL, raw offset + 5.16 mV
+     - TT_INL_P
+     - 0.18 LSB
+     - 0.29 LSB
+   * - INL, raw offset - 5.16 mV
+     - TT_INL_M
+     - 0.19 LSB
+     - 0.33 LSB
    * - DNL, worst of the three
-     - 0.26 LSB
-     - 0.31 LSB
-     - 0.21 LSB
-   * - noise per decision in the model (.noise)
-     - 105.7 uV
-     - 92.7 uV
-     - 123.5 uV
-   * - nominal static offset, swap low / high
-     - -1.91 / +1.90 mV
-     - -1.50 / +1.50 mV
-     - -2.32 / +2.32 mV
+     - TT_DNL
+     - 0.04 LSB
+     - 0.03 LSB
+   * - LSB, average code width
+     - TT_LSB
+     - 1.139 mV
+     - 1.137 mV
 
-The RAMP capacitance, with the reset switch, the swap network and the comparator attached, varies by up to 57 fF (0.28%) over its table at tt, because the comparator's input capacitance changes as its pair nears balance. Every conversion crosses that change at its end and shifts by about the same amount, except near the bottom of the range, where the ramp starts inside it. The ramp current changes by 0.021% over the range at ff_hot. The DNL is close to the resolution of the sweep itself, which places each transition to within a sixteenth of an LSB and adds the model's noise. The stretch target of 0.5 LSB for INL is missed at ss_cold (0.54 LSB with the -7.5 mV offset).
+The INL comes from the RAMP capacitance, which changes by up to about 57 fF (0.28%) over its table at tt because the comparator's input capacitance changes as its pair nears balance. Every conversion crosses that change at its end and shifts by about the same amount, except near the bottom of the range, where the ramp starts inside it. The DNL is close to the resolution of the sweep.
 
 .. image:: model_linearity.png
 
-The model is checked against the transistors on one figure: a test-mode conversion of 0.5 V, on the whole converter with the controller in d_cosim, against the model's conversion with the same tables.
+The model is held to the transistors at every corner. The ``model`` bench converts 0, 0.3, 0.6, 0.9 and 1.2 V in normal mode on the whole converter at the trimmed code, with the controller in d_cosim, and 0.2, 0.5 and 0.8 V in test mode at the default code, and the model converts the same inputs with the same tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Normal-mode codes at 0, 0.3, 0.6, 0.9 and 1.2 V, transistors
+     -
+     - TT_CODES
+     - 6, 270, 533, 797, 1060
+     - 7, 271, 535, 799, 1063
+   * - Largest difference of the model's codes
+     - 1 code
+     - TT_NERR
+     - 0
+     - 0
+   * - Largest difference of the model's test-mode half counts at 0.2, 0.5 and 0.8 V
+     - 1 count
+     - TT_TERR
+     - 0
+     - 1
+
+Noise
+-----
+
+The converter's noise is the noise of its decisions. Each half's trip carries the comparator's input-referred noise, the kT/C noise left on the ramp capacitor when its reset switch opens, and the noise of the ramp current integrated onto the capacitor up to the trip. ngspice's devices are silent in transient, so every part is an estimate from .noise at the corner. The comparator's comes from the ``comparator_noise`` bench. The ramp's comes from .noise of the ramp source, with the bias, the voltage-to-current converter and VREF through 1 kOhm, as the density of its output current from 1 Hz to 100 MHz. Its variance on RAMP after a time T is the integral of that density times (sin(pi f T) / (pi f))^2, divided by C squared. The ramp's noise is mostly 1/f and changes little between the two halves, so the model draws it once a conversion, while the comparator's and the reset's are drawn anew in each half.
+
+The two halves quantise half a count apart, so each code transition is the step of one half. The transition noise is therefore the noise of one decision, and averaging the halves does not lower it. It is measured as in "A rad-hard 8-channel 12-bit resolution ADC for slow control applications in the LHC environment" (section III), from the steepness of a transition: the model converts 31 inputs across +/- 0.75 LSB about one transition, 40 times each, with every noise source on, and the rms is the slope of the probit of the share of codes at or above k. This is done at transitions near 0.1, 0.3, 0.6, 0.9 and 1.1 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator, .noise
+     -
+     - TT_CMP
+     - 92.7 uV
+     - 123.5 uV
+   * - Reset kT/C at the trimmed capacitance
+     -
+     - TT_KTC
+     - 14.5 uV
+     - 14.4 uV
+   * - Ramp current, integrated to 0.6 V
+     -
+     - TT_R06
+     - 57.1 uV
+     - 46.1 uV
+   * - Ramp current, integrated to 1.1 V
+     -
+     - TT_R11
+     - 87.0 uV
+     - 71.4 uV
+   * - One decision at 1.1 V, all three
+     -
+     - TT_D11
+     - 0.112 LSB
+     - 0.126 LSB
+   * - Transition noise, worst of the five transitions
+     - 0.25 LSB (project)
+     - TT_TN
+     - 0.129 LSB
+     - 0.144 LSB
+
+The measured transition noise lies within about 15% of the sum of its parts, which is as close as 40 conversions an input resolve it. The ramp's figure depends on the table's lower end: from 10 Hz instead of 1 Hz it is about 10% lower at full scale. Noise slower than 1 Hz acts as a drift of the gain between calibrations and is not counted.
 
 Test mode and tester procedure
 ------------------------------

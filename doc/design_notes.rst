@@ -286,3 +286,27 @@ Sign-off run time
 A clean-clone run of ``.ci/run`` on 4840116 took 2075 s of wall time and 194 CPU-minutes on an 8-core machine with two other simulations beside it, over the team's limit of 150 CPU-minutes. The trim bench, five instances of about ten minutes each, had pushed it there, and its two crossings were queued after every other bench. Three changes took the time back without changing a figure. The static trips in ``swap_offset`` and the model's lag table come from a 0.5 mV sweep and then 10 uV steps about the trip instead of 10 uV steps over 60 mV, and each slow ramp of ``swap_offset`` spans 10 mV about its own state's trip instead of 30 mV about VIN. At tt this took ``swap_offset`` from 46 s to 21 s with the same printed figures, and the lag table from 316 s under load to 43 s, with trips within 3 uV. The trim rows stand first among the project's rows, so the crossings start early, and the three configurations sign off side by side. With these, the clean-clone run on 0eb76e7 took 1451 s and 141 CPU-minutes, and the run on c8f306c, with the same figures, 1838 s and 168 CPU-minutes, so the machine's load alone moved the time by a quarter.
 
 The trim search's chain at ss_cold (measure, trimmed conversions, lag) was then the longest path of the run, 15.5 minutes in the run on 0eb76e7. Each conversion now runs in its own ngspice process with the input held from the start, so the two test-mode readings run side by side, and so do the 0 V and 1.2 V conversions. The test-mode pair took 1.2 minutes at tt in a ``signoff sim`` of ``trim`` on a quiet machine, and the bench printed the same figures. Under the full run's load the gain was small: on fcca504 the chain at ss_cold still took 15.5 minutes (5.4 for the test-mode pair, 9.5 for the trimmed pair), and the whole run 1496 s and 144 CPU-minutes with every figure as before.
+
+Linearity, noise and calibration
+--------------------------------
+
+The model's linearity rows measured the sweep's noise
+   With one noisy conversion a step, a transition was placed wherever the noise of that step put it, so DNL read 0.256 LSB at tt against 0.058 with the noise off. The linearity sweeps now run with ``+noiseless``, which sets every noise sample of the model to zero, and the transitions of the noise-free record are the 50% points that IEEE Std 1241 defines, to within half a step. The sweep is taken at the trim code that the bench's own trim search chose. At tt the nominal run now gives INL 0.20 LSB and DNL 0.04 LSB (``signoff sim`` of ``model`` on 9339496).
+
+Swapped codes passed the linearity code
+   The cumulative histogram counts samples below each code, so two codes swapped over their whole width leave every transition in place. The code now checks the order of the record before it takes the histogram, with the three rules of ``tester/linearity.py``. A dither of one code about a transition still passes, so the rules also serve a record with noise.
+
+The model's normal-mode gain was unchecked
+   The only transistor figure the model was held to was a test-mode code. The model bench now converts five inputs in normal mode on transistors at the trimmed code, and at tt, ss_cold and ff_hot the model gave the same five codes as the transistors in ``signoff sim`` runs on 9339496. In test mode the half counts differ by one count at most (ff_hot).
+
+Transition noise is the noise of one decision
+   The two halves quantise half a count apart, so each code transition is the step of one half, and the other half steps half an LSB away. Averaging the halves does not reduce the transition noise, which is the noise of a single decision. At tt at 1.1 V the model's decisions carry 105.7 uV from the comparator, 14.3 uV of reset kT/C and 77 uV from the ramp, 0.115 LSB together, and the fit of the transition's steepness gave 0.127 LSB from 40 conversions at each of 31 inputs.
+
+The ramp's noise depends on where its table starts
+   The ramp's current noise is mostly 1/f (corner about 1 kHz in normal mode). Its integral over a 51 us ramp is 55 uV from the white part alone, 73.5 uV with the density from 10 Hz and 82 uV from 1 Hz, which is where the deck's table starts. Noise below 1 Hz changes slower than a sweep of the model and acts as a slow gain change, so it is left out. The 1/f part also changes little between the two halves of a conversion, so the model draws it once for both, which counts it in full in the code.
+
+Calibration on the rounded code
+   The tester took its zero from the half-count sum and applied it to the rounded code, so a quarter count of comparator offset moved the calibrated error by half an LSB. Calibrating on the sum itself fixed the mean, but a single conversion at each calibration point is still known only to one count of the sum when both halves step on the same input. At an offset of -0.25 count the worst calibrated error was 0.550 LSB on the model with ideal tables. PLACEHOLDER_CAL
+
+A clock inside the co-simulated controller
+   Every corner of the analog clock pulse is a breakpoint at which ngspice cuts its time step to a tenth, so a normal-mode conversion takes about 36 time points a clock. With the clock made inside the Verilog of the d_cosim wrapper instead, a 1.2 V normal-mode conversion at tt took 51 s against 310 s with the same counts. The run printed "time reversal in Icarus Shim VPI" errors, because ngspice rejected a step that had already passed a clock event that Icarus had run, and a clock from XSPICE's d_osc did the same. A clock-to-output delay in d_cosim also stopped runs on a time step too small. Neither was adopted, and the clock stays an analog pulse source.

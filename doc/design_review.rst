@@ -149,3 +149,38 @@ Once every row of the specification stood (commit eb14ef5), the converter was re
      - serious (lag margin and reuse in a top level)
      - The comparator is placed by hand as cross quads about the input pair's axis, with one metal 4 spine per net at a fixed offset, N1 and P1 mirrored with an empty track between them, and M11/M12 between the loads (N1 20.9 fF, P1 20.6 fF, 3.33 fF between them). Ports are 1.2 x 1.2 um pads on the cell's edge, the outline is 1 um outside every well, and the script stops the build if the centroids of any matched pair differ. M13 was widened to 6 um, which the old layout had no room for.
      - DRC, LVS and ``comparator_lag`` (both swap states, mean at most 50 ns) in ``signoff/comparator.toml``, the layout script's centroid check, and the planted layout fault, which LVS must still catch.
+   * - R22
+     - The model's INL and DNL mostly measured the noise of the sweep. One noisy conversion a sixteenth of an LSB gave DNL 0.256 LSB at tt against 0.058 with the noise off, and one stray sample could turn a partly swept code into a judged one and move the end-point line.
+     - serious (the linearity figures did not mean what they said)
+     - Transition levels are the 50% points of IEEE Std 1241, taken from a sweep with the model's noise off, where every conversion at a step gives the same code. Only codes whose two transitions lie inside the sweep are judged. The model runs at the trim code that the trim search chose for the corner. Transition noise is a figure of its own (R27).
+     - ``model_inl`` and ``model_dnl`` at every corner (0.25, 0.20 and 0.33 LSB, and 0.04, 0.04 and 0.03 LSB at tt, ss_cold and ff_hot in the clean-clone run of ``.ci/run`` on b50083d). ``model_inl_stretch`` is now met at every corner.
+   * - R23
+     - Nothing judged the model's normal-mode gain. Doubling the normal-mode current in the tt tables gave 511 codes at 1.2 V against 1034 on transistors, and every model row passed.
+     - serious (the model could be wrong where it is used)
+     - The ``model`` bench converts 0, 0.3, 0.6, 0.9 and 1.2 V in normal mode on transistors at the trimmed code and holds the model's codes to them, and its test-mode half counts at 0.2, 0.5 and 0.8 V to the transistors' at the default code.
+     - ``normal_agreement`` (at most 1 code) and ``test_count_agreement`` (at most 1 count) at every corner, and a pytest case in which a model with a doubled normal-mode current fails the agreement by more than one code.
+   * - R24
+     - The linearity code could not see a code out of order. Codes 4 and 5 swapped over their whole width gave INL 0 and DNL 0.
+     - serious (a swapped edge passed)
+     - ``tester/linearity.py`` rejects a record in which a code lies more than one code below the highest code before it, a code's samples are split by another code's whole run or by a run of at least four samples, or a code first appears after a higher one.
+     - pytest cases for each of the three, beside a dither of one code about a transition that must still pass.
+   * - R25
+     - The raw-offset cover of the model's linearity runs was a flat 7.5 mV from the tt samples, used at every corner with the lag and capacitance tables left nominal. At ff_hot the nominal offset is -2.5 mV, so -3 sigma was outside the cover.
+     - moderate
+     - Each corner's own offset table is shifted by +/- 3 sigma of the raw offset (sigma 1.72 mV from the 30-sample ``swap_offset`` run at tt), in opposite directions in the two swap states.
+     - ``model_inl`` and ``model_dnl`` are the worst of the nominal and the two shifted runs at every corner.
+   * - R26
+     - The tester took its zero from the half-count sum but applied it to the rounded code, so the calibrated error moved by about half an LSB for 0.23 mV of offset. The test-mode ratio used the nominal input spacing.
+     - serious (calibration accuracy claimed, not shown)
+     - The controller gives the result at half-count resolution (``code_fine``). The tester chooses the trim code from the test-mode conversions at the default code, then calibrates gain and zero on the half-count sum at that code, and the test-mode ratio uses the recorded inputs.
+     - ``tests/test_calibration_model.py`` calibrates records made by the model at comparator offsets from -0.5 to +0.5 count and bounds the calibrated error at the sum's transitions from 0.01 to 1.19 V at 0.5 LSB, and the tester's record cases.
+   * - R27
+     - Only the comparator's noise was in the model, and the transition noise of a quarter LSB that the specification states had no row.
+     - moderate
+     - The model's noise per decision is the comparator's .noise figure, the reset kT/C, and the ramp current's own noise from .noise of the ramp source integrated over the time to the trip. The ramp's part is mostly 1/f and is drawn once for both halves.
+     - ``transition_noise`` at every corner, from the steepness of five transitions across the range on the model with every source on, at most 0.25 LSB.
+   * - R28
+     - The comparator benches drove RAMP from an ideal source through 1 kOhm, which pulls kickback back within about 20 ns, and VIN always came through 1 kOhm.
+     - moderate (bench realism)
+     - PLACEHOLDER
+     - PLACEHOLDER

@@ -301,12 +301,11 @@ def noise_figures(noise_job, ramp_noise_job, starts, slopes, code):
     kelvin = float(required("SIGNOFF_TEMP")) + 273.15
     return {"comparator": take(figures, ["vn_uv"], "comparator_noise")[0] * 1e-6,
             "reset": ramp_noise.reset_sigma(capacitance, kelvin),
-            "ramp": noise_rows(densities, starts, slopes, capacitance),
-            "capacitance": capacitance}
+            "ramp": noise_rows(densities, starts, slopes, capacitance)}
 
 
 def write_tables(folder, name, table_jobs, lags, offsets, noise_job, ramp_noise_job, code):
-    table_figures, _, table_folder = table_jobs[0].result()
+    _, _, table_folder = table_jobs[0].result()
     start_figures, start_text, _ = table_jobs[1].result()
     current, capacitance = ramp_tables(table_folder)
     starts, slopes = ramp_start(start_text, start_figures)
