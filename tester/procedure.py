@@ -29,7 +29,16 @@ Normal slope against eight times the test slope, scaled from the default code to
 the chosen one by the ramp capacitor, within 1% plus 2 counts on each of the two
 differences of sums. The unit ratio I_test / (8 I_normal) - 1 is
 -0.96% to +0.97% at 3 sigma over 30 mismatch samples, and a difference of two
-sums is quantised to within 2 counts because each sum truncates twice.
+sums is quantised to within 2 counts because each sum truncates twice. The normal
+difference is taken between the means of the four sums at each calibration point.
+
+Calibration points, four at each of 0.1 and 1.1 V, 0.285 mV apart. The trim lands a
+part at 1024 to 1088 counts over 1.2 V, an LSB of 1.103 to 1.172 mV, and 0.285 mV is
+a quarter of 1.14 mV, the middle of that span. The mean of four sums a quarter LSB
+apart lies within an eighth of an LSB of the true mean level at any offset, where a
+single sum can be off by half an LSB, and within 0.14 LSB over the span of the trim.
+A step may be off by 25%, which still holds the mean within 0.22 LSB. These bounds
+are for an ideal quantiser, worst over the phase of the inputs and the offset.
 """
 
 import argparse
@@ -48,6 +57,9 @@ __all__ = ["HEADER", "Calibration", "Conversion", "TesterError", "calibrate", "c
 
 TEST_POINTS = (0.2, 0.5, 0.8)
 CALIBRATION_POINTS = (0.1, 1.1)
+DITHER_COUNT = 4
+DITHER_STEP_V = 0.285e-3
+DITHER_STEP_TOLERANCE = 0.25
 # 0.501 V lies a hair more than 1 mV from 0.5 V in binary, so 1 nV is allowed for rounding
 POINT_TOLERANCE_V = 0.001 + 1e-9
 
@@ -97,6 +109,70 @@ def _pick(conversions, mode, points, code, which):
     return [picked[point] for point in points]
 
 
+def _dither_group(conversions, point, code, which):
+    """The four normal-mode conversions of one calibration point, in order of input."""
+    span = (DITHER_COUNT - 1) * DITHER_STEP_V
+    group = sorted(
+        (conversion for conversion in conversions
+         if conversion.mode == "normal" and conversion.trim == code
+         and point - POINT_TOLERANCE_V <= conversion.input_v <= point + span + POINT_TOLERANCE_V),
+        key=lambda conversion: (conversion.input_v, conversion.line))
+    step_mv = 1e3 * DITHER_STEP_V
+    name = f"{point} V + k x {step_mv:g} mV at trim code {code}"
+
+    # Duplicates first, because a duplicate beside a missing point still makes four
+    for before, after in zip(group, group[1:]):
+        if after.input_v - before.input_v < DITHER_STEP_V / 2:
+            raise TesterError(
+                f"two normal conversions at the same point of {name}: {before.input_v:.9g} V "
+                f"(line {before.line}) and {after.input_v:.9g} V (line {after.line}) lie less than "
+                f"half a step apart")
+
+    if not group:
+        raise TesterError(f"no normal conversion at {point} V at trim code {code}, {which}")
+    lines = ("line " if len(group) == 1 else "lines ") + ", ".join(str(conversion.line) for conversion in group)
+    if len(group) < DITHER_COUNT:
+        holes = [f"{before.input_v:.9g} and {after.input_v:.9g} V" for before, after in zip(group, group[1:])
+                 if after.input_v - before.input_v > 1.5 * DITHER_STEP_V]
+        where = f", none between {' or '.join(holes)}" if holes else ""
+        raise TesterError(
+            f"found {len(group)} of the {DITHER_COUNT} normal conversions at {name}, {which} ({lines}){where}")
+    if len(group) > DITHER_COUNT:
+        raise TesterError(
+            f"{len(group)} normal conversions at {name}, where {DITHER_COUNT} are needed ({lines})")
+
+    shortest = (1 - DITHER_STEP_TOLERANCE) * DITHER_STEP_V
+    longest = (1 + DITHER_STEP_TOLERANCE) * DITHER_STEP_V
+    for before, after in zip(group, group[1:]):
+        gap = after.input_v - before.input_v
+        if not shortest <= gap <= longest:
+            raise TesterError(
+                f"normal conversions at {name} step by {1e3 * gap:.3f} mV from line {before.line} "
+                f"to line {after.line}, outside {1e3 * shortest:.4f} to {1e3 * longest:.4f} mV")
+    if group[0].input_v > point + POINT_TOLERANCE_V:
+        raise TesterError(
+            f"first normal conversion at {name} (line {group[0].line}) lies at {group[0].input_v:.9g} V, "
+            f"more than 1 mV from {point} V")
+
+    for conversion in group:
+        if conversion.clip_low or conversion.clip_high:
+            raise TesterError(
+                f"normal conversion at {conversion.input_v:.9g} V (line {conversion.line}) is clipped")
+    return group
+
+
+def _fit(conversions):
+    """Least-squares line of the sum against the applied input, as (counts of the sum per volt, sum at 0 V)."""
+    inputs = [conversion.input_v for conversion in conversions]
+    sums = [conversion.total for conversion in conversions]
+    mean_input = sum(inputs) / len(inputs)
+    mean_sum = sum(sums) / len(sums)
+    spread = sum((value - mean_input) ** 2 for value in inputs)
+    covariance = sum((value - mean_input) * (total - mean_sum) for value, total in zip(inputs, sums))
+    slope = covariance / spread
+    return slope, mean_sum - slope * mean_input
+
+
 def _test_points(conversions):
     return _pick(conversions, "test", TEST_POINTS, trim.DEFAULT_CODE, "the default code")
 
@@ -143,12 +219,14 @@ def calibrate(conversions):
 
     # Trim, then the normal-mode conversions taken at the chosen code
     code = trim.choose_code(trim.full_scale_counts(low, high))
-    first, second = _pick(conversions, "normal", CALIBRATION_POINTS, code,
-                          "the code chosen from the test-mode conversions")
+    first, second = (_dither_group(conversions, point, code, "the code chosen from the test-mode conversions")
+                     for point in CALIBRATION_POINTS)
 
-    # Normal-mode gain
-    normal_rise = second.total - first.total
-    normal_slope = normal_rise / (2 * (second.input_v - first.input_v))
+    # Normal-mode gain and zero over all eight points
+    sum_slope, sum_zero = _fit(first + second)
+    normal_slope = sum_slope / 2
+    normal_rise = (sum(conversion.total for conversion in second)
+                   - sum(conversion.total for conversion in first)) / DITHER_COUNT
     if not _within(normal_slope, NORMAL_SLOPE_LIMITS):
         raise TesterError(
             f"normal-mode slope of {normal_slope:.1f} counts/V lies outside "
@@ -162,14 +240,9 @@ def calibrate(conversions):
             f"normal-mode slope is {100 * slope_error:+.2f}% from eight times the test-mode slope "
             f"scaled to trim code {code}, allowed +/- {100 * slope_tolerance:.2f}%")
 
-    # A sum lies at the centre of the input span that gives it, whatever the
-    # comparator offset, so the zero comes straight from the sum at the lower point.
-    sum_gain_v = 1 / (2 * normal_slope)
-    sum_zero = first.total - first.input_v / sum_gain_v
-
     return Calibration(
         trim_code=code,
-        sum_gain_v=sum_gain_v,
+        sum_gain_v=1 / sum_slope,
         sum_zero=sum_zero,
         test_slope=test_slope,
         test_ratio=test_ratio,

@@ -21,16 +21,12 @@ FULL_SCALE_DEFAULT = 1024.0
 ZERO_NORMAL = 14
 
 # State A's offset in normal-mode counts of the trimmed part, state B's the opposite.
-# Quarter counts make both halves step on the same input, so the sum moves by 2 at once.
-#
-# Listed miss: at -0.25 counts the worst error is 0.550 LSB, at the bottom of the range.
-# Each calibration point is one conversion, and with the halves stepping together its sum
-# is known only to within one count of the sum (half an LSB) of the true level. The 0.1 V
-# reading here lies 0.95 counts of the sum high, and the line through the two points
-# carries that to 0.01 V.
-QUARTER_MISS = pytest.mark.xfail(strict=True, reason="listed miss: 0.550 LSB at -0.25 counts, "
-                                 "from one quantised conversion per calibration point")
-OFFSETS = (-0.5, pytest.param(-0.25, marks=QUARTER_MISS), 0.0, 0.25, 0.5)
+# Quarter counts make both halves step on the same input, so a single sum moves by 2 at
+# once. The tester takes four sums a quarter LSB apart at each calibration point, and
+# their total comes out the same for every offset that is a multiple of a quarter count,
+# so the five quarter offsets give one calibration. Every odd eighth of a count lies
+# halfway between them and gives a second one, the harder case, which +0.125 stands for.
+OFFSETS = (-0.5, -0.25, 0.0, 0.125, 0.25, 0.5)
 LIMIT_LSB = 0.5
 
 # Every transition of the sum inside 16 windows is judged, about one in 37 of those
@@ -122,8 +118,10 @@ def calibrated_part(binary, folder, offset_v):
     code = procedure.choose_trim(write_record(folder / "test.rec", lines))
 
     tables = write_tables(folder, "trimmed", code, offset_v)
-    normal_rows = sweep(binary, tables, folder / "normal.txt", 0.1, 1.0, 2)
-    lines += record_lines("normal", code, normal_rows)
+    for number, point in enumerate(procedure.CALIBRATION_POINTS):
+        rows = sweep(binary, tables, folder / f"normal_{number}.txt", point, procedure.DITHER_STEP_V,
+                     procedure.DITHER_COUNT)
+        lines += record_lines("normal", code, rows)
     calibration = procedure.calibrate(write_record(folder / "part.rec", lines))
     return calibration, tables
 
@@ -177,7 +175,7 @@ def test_calibrated_error_at_transitions(model, tmp_path, offset_counts):
         errors += found
     worst, where = max(errors)
 
-    report = (f"offset {offset_counts:+.2f} counts ({1e3 * offset_v:+.4f} mV): trim code {calibration.trim_code}, "
+    report = (f"offset {offset_counts:+.3f} counts ({1e3 * offset_v:+.4f} mV): trim code {calibration.trim_code}, "
               f"sum {calibration.sum_zero:.3f} at 0 V, {1e3 * calibration.sum_gain_v:.5f} mV per count of the sum, "
               f"{len(errors)} transitions judged, worst calibrated error {worst:.3f} LSB at {where:.4f} V")
     print(f"\n{report}")

@@ -38,28 +38,37 @@ def run_command(record, output):
 # Ideal part, worked by hand:
 # test slope (161 - 51) / (2 * 0.6 V) = 91.667 counts/V, ratio 110 / 56 = 1.9643,
 # offset (-1 + 0.5) / 2 = -0.25 counts = -0.25 / 91.667 V = -2.7273 mV,
-# full scale at code 24 (161 - 51) / 2 * 1.2 / 0.6 * 8 = 880 counts, so code 49 (880 * 150 / 125 = 1056),
-# normal slope (1975 - 215) / (2 * 1 V) = 880 counts/V, exactly 8 * 91.667 * 150 / 125,
-# 1 / 1760 V per count of the sum, sum 215 - 0.1 * 1760 = 39 at 0 V,
-# slope tolerance 0.01 + 2 / 110 + 2 / 1760
+# full scale at code 24 (161 - 51) / 2 * 1.2 / 0.6 * 8 = 880 counts, so code 49 (880 * 150 / 125 = 1056).
+# The part's sum is 39 + 1760 counts/V, so at 0.1 V + k * h (h = 0.285 mV, k = 0..3) its levels are
+# 215 + 0.5016 k, rounded to 215, 216, 216 and 217, and the same plus 1760 at 1.1 V.
+# Both points hold the same pattern, so the least-squares slope of the sum is
+# (8 * 0.5 V * 880 + 2 * 3h) / (8 * (0.5 V)^2 + 2 * 5h^2) = (1760 + 3h) / (1 + 5h^2) = 1760.00014 per volt.
+# The line passes through the means, 1096 at 0.6 V + 1.5h, so the sum at 0 V is 39.2475. The rounded
+# sums read 0.2476 above the true mean at each point (216 against 215.7524), close to the quarter count
+# of the sum that four steps of a quarter LSB can leave at most.
+# slope tolerance 0.01 + 2 / 110 + 2 / 1760, with 1760 the rise between the mean sums
 IDEAL_OFFSET_MV = -0.25 * 1.2 / 110 * 1e3
+STEP = 0.285e-3
+IDEAL_SUM_SLOPE = (1760 + 3 * STEP) / (1 + 5 * STEP ** 2)
+IDEAL_SUM_ZERO = 1096 - IDEAL_SUM_SLOPE * (0.6 + 1.5 * STEP)
 
 
 def test_ideal_record():
     calibration = run("ideal.rec")
 
     assert calibration.trim_code == 49
-    assert calibration.sum_gain_v == pytest.approx(1 / 1760, rel=EXACT)
-    assert calibration.sum_zero == pytest.approx(39.0, rel=EXACT)
+    assert calibration.sum_gain_v == pytest.approx(1 / IDEAL_SUM_SLOPE, rel=EXACT)
+    assert calibration.sum_gain_v == pytest.approx(1 / 1760.00014, rel=1e-9)
+    assert calibration.sum_zero == pytest.approx(IDEAL_SUM_ZERO, rel=EXACT)
+    assert calibration.sum_zero == pytest.approx(39.2475, abs=1e-4)
     assert calibration.test_slope == pytest.approx(110 / 1.2, rel=EXACT)
     assert calibration.test_ratio == pytest.approx(110 / 56, rel=EXACT)
     assert calibration.offset_counts == pytest.approx(-0.25, rel=EXACT)
     assert calibration.offset_mv == pytest.approx(IDEAL_OFFSET_MV, rel=EXACT)
-    assert calibration.slope_error == pytest.approx(0.0, abs=EXACT)
+    assert calibration.slope_error == pytest.approx(IDEAL_SUM_SLOPE / 1760 - 1, abs=EXACT)
     assert calibration.slope_tolerance == pytest.approx(0.01 + 2 / 110 + 2 / 1760, rel=EXACT)
-    assert calibration.volts(215) == pytest.approx(0.1, rel=EXACT)
-    assert calibration.volts(1975) == pytest.approx(1.1, rel=EXACT)
-    assert calibration.volts(1000) == pytest.approx((1000 - 39) / 1760, rel=EXACT)
+    assert calibration.volts(1096) == pytest.approx(0.6 + 1.5 * STEP, rel=EXACT)
+    assert calibration.volts(1000) == pytest.approx((1000 - IDEAL_SUM_ZERO) / IDEAL_SUM_SLOPE, rel=EXACT)
 
 
 def test_trim_choice():
@@ -74,8 +83,8 @@ def test_command_writes_calibration(tmp_path):
     assert done.stdout.startswith("PASS")
     written = json.loads(output.read_text())
     assert written["trim_code"] == 49
-    assert written["sum_gain_v"] == pytest.approx(1 / 1760, rel=EXACT)
-    assert written["sum_zero"] == pytest.approx(39.0, rel=EXACT)
+    assert written["sum_gain_v"] == pytest.approx(1 / IDEAL_SUM_SLOPE, rel=EXACT)
+    assert written["sum_zero"] == pytest.approx(IDEAL_SUM_ZERO, rel=EXACT)
     assert written["offset_mv"] == pytest.approx(IDEAL_OFFSET_MV, rel=EXACT)
     assert [path.name for path in tmp_path.iterdir()] == ["part.json"]
 
@@ -126,8 +135,8 @@ def test_offset_sign_and_size(name, counts, millivolts):
 
     assert calibration.offset_counts == pytest.approx(counts, rel=EXACT)
     assert calibration.offset_mv == pytest.approx(millivolts, abs=1e-5)
-    assert calibration.sum_gain_v == pytest.approx(1 / 1760, rel=EXACT)
-    assert calibration.sum_zero == pytest.approx(39.0, rel=EXACT)
+    assert calibration.sum_gain_v == pytest.approx(1 / IDEAL_SUM_SLOPE, rel=EXACT)
+    assert calibration.sum_zero == pytest.approx(IDEAL_SUM_ZERO, rel=EXACT)
 
 
 # 1.25 and -1.75 counts
@@ -154,14 +163,14 @@ def test_truncated_record_leaves_no_output(tmp_path):
 
 
 def test_end_line_missing(tmp_path):
-    path = variant(tmp_path, "end 6\n", "")
+    path = variant(tmp_path, "end 12\n", "")
     with pytest.raises(procedure.TesterError, match="no end line"):
         read_record(path)
 
 
 def test_end_line_count(tmp_path):
-    path = variant(tmp_path, "end 6", "end 7")
-    with pytest.raises(procedure.TesterError, match="end line gives 7 conversions but the record holds 6"):
+    path = variant(tmp_path, "end 12", "end 13")
+    with pytest.raises(procedure.TesterError, match="end line gives 13 conversions but the record holds 12"):
         read_record(path)
 
 
@@ -192,7 +201,7 @@ def test_missing_record(tmp_path):
     ("test 24 0.8 80 81 78 0 0", "test 24 1.3 80 81 78 0 0", "outside 0 to 1.2 V"),
     ("test 24 0.8 80 81 78 0 0", "test 64 0.8 80 81 78 0 0", "trim code 64 lies outside 0 to 63"),
     ("test 24 0.8 80 81 78 0 0", "test x 0.8 80 81 78 0 0", "trim is not an integer"),
-    ("end 6", "end 6\ntest 24 0.8 80 81 78 0 0", "text after the end line"),
+    ("end 12", "end 12\ntest 24 0.8 80 81 78 0 0", "text after the end line"),
 ])
 def test_inconsistent_record(tmp_path, old, new, message):
     with pytest.raises(procedure.TesterError, match=message):
@@ -222,18 +231,18 @@ def test_zero_count_needs_clip_low(tmp_path):
 def test_full_window_without_clip_high(tmp_path):
     # a half that trips on the edge that fills the window keeps clip_high low
     path = variant(tmp_path, "test 24 0.0 7 8 5 0 0", "test 24 0.0 191 192 189 0 0")
-    assert len(read_record(path)) == 6
+    assert len(read_record(path)) == 12
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("normal 49 1.1 987 988 974 0 0\n", "", "no normal conversion at 1.1 V at trim code 49"),
+    ("normal 49 1.1 987 988 974 0 0\n", "", r"found 3 of the 4 normal conversions at 1\.1 V \+ k x 0\.285 mV"),
     ("test 24 0.2 25 26 23 0 0", "test 24 0.21 25 26 23 0 0", "no test conversion at 0.2 V at trim code 24"),
-    ("end 6", "test 24 0.5 53 54 51 0 0\nend 7", "two test conversions at 0.5 V"),
+    ("end 12", "test 24 0.5 53 54 51 0 0\nend 13", "two test conversions at 0.5 V"),
     ("normal 49 1.1 987 988 974 0 0", "normal 49 1.1 1536 1536 1522 0 1", "normal conversion at 1.1 V .* is clipped"),
 ])
 def test_required_conversions(tmp_path, old, new, message):
     if new == "":
-        text = IDEAL.read_text().replace(old, "").replace("end 6", "end 5")
+        text = IDEAL.read_text().replace(old, "").replace("end 12", "end 11")
         path = tmp_path / "variant.rec"
         path.write_text(text)
     else:
@@ -248,8 +257,9 @@ def test_required_conversions(tmp_path, old, new, message):
     ("test 24 0.2 25 26 23 0 0", "test 49 0.2 25 26 23 0 0",
      "no test conversion at 0.2 V at trim code 24, the default code"),
     ("normal 49 0.1 107 108 94 0 0", "normal 24 0.1 107 108 94 0 0",
-     "no normal conversion at 0.1 V at trim code 49, the code chosen from the test-mode conversions"),
-    ("normal 49 1.1 987 988 974 0 0", "normal 48 1.1 987 988 974 0 0", "no normal conversion at 1.1 V at trim code 49"),
+     "found 3 of the 4 normal conversions at 0.1 V .* at trim code 49, the code chosen from the test-mode conversions"),
+    ("normal 49 1.1 987 988 974 0 0", "normal 48 1.1 987 988 974 0 0",
+     "found 3 of the 4 normal conversions at 1.1 V .* at trim code 49"),
 ])
 def test_conversions_at_the_wrong_code(tmp_path, old, new, message):
     with pytest.raises(procedure.TesterError, match=message):
@@ -257,7 +267,87 @@ def test_conversions_at_the_wrong_code(tmp_path, old, new, message):
 
 
 def test_conversions_at_other_codes_ignored(tmp_path):
-    extra = "test 49 0.2 30 31 28 0 0\nnormal 24 0.1 90 91 77 0 0\nend 8"
-    calibration = calibrate(read_record(variant(tmp_path, "end 6", extra)))
+    extra = "test 49 0.2 30 31 28 0 0\nnormal 24 0.1 90 91 77 0 0\nend 14"
+    calibration = calibrate(read_record(variant(tmp_path, "end 12", extra)))
     assert calibration.trim_code == 49
-    assert calibration.sum_zero == pytest.approx(39.0, rel=EXACT)
+    assert calibration.sum_zero == pytest.approx(IDEAL_SUM_ZERO, rel=EXACT)
+
+
+# Four conversions a quarter LSB apart at each calibration point
+
+STEPS = [
+    "normal 49 0.1 107 108 94 0 0",
+    "normal 49 0.100285 108 108 94 0 0",
+    "normal 49 0.10057 108 108 94 0 0",
+    "normal 49 0.100855 108 109 95 0 0",
+]
+
+
+def low_point(folder, lines):
+    """The ideal record with other conversions in place of its four at 0.1 V."""
+    text = IDEAL.read_text()
+    block = "".join(f"{line}\n" for line in STEPS)
+    assert text.count(block) == 1
+    text = text.replace(block, "".join(f"{line}\n" for line in lines))
+    path = folder / "variant.rec"
+    path.write_text(text.replace("end 12", f"end {8 + len(lines)}"))
+    return path
+
+
+@pytest.mark.parametrize("lines, message", [
+    ([STEPS[0], STEPS[1], STEPS[3]],
+     r"found 3 of the 4 normal conversions at 0\.1 V \+ k x 0\.285 mV at trim code 49, "
+     r"the code chosen from the test-mode conversions \(lines 10, 11, 12\), "
+     r"none between 0\.100285 and 0\.100855 V"),
+    ([STEPS[0]], r"found 1 of the 4 normal conversions at 0\.1 V .* \(line 10\)"),
+    ([], "no normal conversion at 0.1 V at trim code 49"),
+    ([STEPS[0], STEPS[1], STEPS[1], STEPS[2], STEPS[3]],
+     r"two normal conversions at the same point of 0\.1 V \+ k x 0\.285 mV at trim code 49: "
+     r"0\.100285 V \(line 11\) and 0\.100285 V \(line 12\)"),
+    ([STEPS[0], STEPS[1], STEPS[1], STEPS[3]],
+     r"two normal conversions at the same point .* \(line 11\) .* \(line 12\)"),
+    ([*STEPS, "normal 49 0.10114 109 109 95 0 0"], r"5 normal conversions at 0\.1 V .* where 4 are needed"),
+    ([STEPS[0], STEPS[1], "normal 49 0.1007 108 108 94 0 0", STEPS[3]],
+     "step by 0.415 mV from line 11 to line 12"),
+    (["normal 49 0.10102 107 108 94 0 0", "normal 49 0.10126 108 108 94 0 0",
+      "normal 49 0.1015 108 108 94 0 0", "normal 49 0.10174 108 109 95 0 0"],
+     r"first normal conversion .* \(line 10\) lies at 0\.10102 V, more than 1 mV from 0\.1 V"),
+])
+def test_calibration_steps_refused(tmp_path, lines, message):
+    with pytest.raises(procedure.TesterError, match=message):
+        calibrate(read_record(low_point(tmp_path, lines)))
+
+
+@pytest.mark.parametrize("name, message", [
+    ("step_missing.rec", r"found 3 of the 4 normal conversions at 0\.1 V .* \(lines 8, 9, 10\), "
+                         r"none between 0\.100285 and 0\.100855 V"),
+    ("step_repeated.rec", r"two normal conversions at the same point of 1\.1 V .* "
+                          r"1\.10057 V \(line 14\) and 1\.10057 V \(line 16\)"),
+])
+def test_calibration_step_record(tmp_path, name, message):
+    with pytest.raises(procedure.TesterError, match=message):
+        run(name)
+
+    output = tmp_path / "part.json"
+    done = run_command(CASES / name, output)
+    assert done.returncode == 1
+    assert name in done.stderr
+    assert not output.exists()
+
+
+def test_calibration_steps_in_any_order(tmp_path):
+    calibration = calibrate(read_record(low_point(tmp_path, STEPS[::-1])))
+    assert calibration.sum_gain_v == pytest.approx(1 / IDEAL_SUM_SLOPE, rel=EXACT)
+    assert calibration.sum_zero == pytest.approx(IDEAL_SUM_ZERO, rel=EXACT)
+
+
+# The source may be 1 mV off as long as it steps evenly
+@pytest.mark.parametrize("shift", [-0.001, 0.001])
+def test_calibration_steps_shifted(tmp_path, shift):
+    lines = []
+    for line in STEPS:
+        words = line.split()
+        words[2] = f"{float(words[2]) + shift:.6f}"
+        lines.append(" ".join(words))
+    calibration = calibrate(read_record(low_point(tmp_path, lines)))
+    assert calibration.trim_code == 49
