@@ -383,26 +383,33 @@ The measured transition noise lies within about 15% of the sum of its parts, whi
 Test mode and tester procedure
 ------------------------------
 
-In test mode the tester converts 0.2, 0.5 and 0.8 V and reads both raw half counts. The sum of the half counts gives the slope, the ratio (S(0.8) - S(0.2)) / (S(0.5) - S(0.2)) shows the ramp is straight, and the difference of the half counts gives the comparator offset. These are screens. One count of count_b - count_a is about 4.7 mV of offset in test mode, so the offset screen only finds gross outliers.
+In test mode the tester converts 0.2, 0.5 and 0.8 V at the default trim code and reads both raw half counts. The sum of the half counts gives the slope, the ratio (S(0.8) - S(0.2)) / (S(0.5) - S(0.2)) shows the ramp is straight, and the difference of the half counts gives the comparator offset. The ratio is taken on the recorded inputs and scaled to the nominal spacing, so an input off by its 1 mV tolerance does not move it. These are screens. One count of count_b - count_a is about 4.7 mV of offset in test mode, so the offset screen only finds gross outliers. From the slope of the 0.2 and 0.8 V conversions the tester chooses the trim code (section Slope trim) and sets it before any normal-mode conversion.
 
-Test mode does not calibrate the gain. Eight units predict one only to the unit ratio I_test / (8 I_normal) - 1, which is -0.96% to +0.97% at 3 sigma (``test_unit_ratio``, 30 mismatch samples at tt), about 10 codes at full scale. The tester therefore calibrates gain and zero from two normal-mode conversions at 0.1 and 1.1 V, which is accurate to the quantisation of those two conversions (about half an LSB at each point), and checks that the normal slope agrees with eight times the test slope. The procedure, its record format and its limits are described in ``tester/README.rst`` and run as ``python3 -m tester RECORD OUTPUT``.
+Test mode does not calibrate the gain. Eight units predict one only to the unit ratio I_test / (8 I_normal) - 1, which is -0.96% to +0.97% at 3 sigma (``test_unit_ratio``, 30 mismatch samples at tt), about 10 codes at full scale. The tester therefore calibrates gain and zero in normal mode at the chosen code, on the half-count sum S = count_a + count_b (code_fine + 28), from four conversions 0.285 mV apart (a quarter of an LSB) at each of 0.1 V and 1.1 V. Gain and zero are fitted by least squares over the eight points. One conversion alone knows S only to about one count, because with a quarter count of offset both halves step on the same input. The four steps dither the points over an LSB, and their mean lies within an eighth of an LSB of the true level. The tester also checks that the normal slope agrees with eight times the test slope. The procedure, its record format and its limits are described in ``tester/README.rst`` and run as ``python3 -m tester RECORD OUTPUT``. The calibration file gives the trim code, and the host converts a result as VIN = sum_gain_v x (S - sum_zero).
 
-At tt the transistor conversions in test mode read 4/5 half counts at 0 V, 25/26 at 0.2 V, 58/59 at 0.5 V and 90/91 at 0.8 V (``adc_test``), which gives a test slope of 108 counts per volt and a ratio of 1.970. The model gives 58/58 at 0.5 V at tt, one count below the transistors, and the same counts at ss_cold (70/71) and ff_hot (47/48).
+The procedure is checked on records made by the real-number model of an ideal, noise-free part (``tests/test_calibration_model.py``) at comparator offsets from -0.5 to +0.5 count. The calibrated transfer lies within 0.23 LSB of the true input at every judged transition of S from 0.01 to 1.19 V. The worst case is 0.224 LSB at an offset of an eighth of a count, and 0.129 LSB at whole quarter counts.
 
-The two accuracies, stated plainly:
+At tt the transistor conversions in test mode read 25/26 half counts at 0.2 V, 58/59 at 0.5 V and 90/91 at 0.8 V (``adc_test`` and the ``model`` bench), which gives a test slope of 108 counts per volt and a ratio of 1.970.
+
+The accuracies, stated plainly:
 
 .. list-table::
    :header-rows: 1
 
    * - Calibration
-     - Gain error at 3 sigma
+     - Error
      - Use
    * - from test mode (8 x the test slope)
      - 1% (unit ratio) plus the quantisation of the test-mode sums (2 counts in about 130), about 2.6% in all at tt, or about 27 codes at full scale
-     - screen only
-   * - from two normal-mode conversions at 0.1 and 1.1 V
-     - quantisation of the two conversions, under half an LSB at each point
+     - screen and trim only
+   * - from eight normal-mode conversions on the half-count sum, at 27 C
+     - 0.23 LSB of calibration on the model of an ideal part, plus the INL of the part (at most 0.33 LSB on the model at the three corners) and its transition noise (at most 0.15 LSB rms)
      - gain and zero that the host applies
+   * - the same, used from -20 to 110 C
+     - the above plus the gain drift, -0.21% at -20 C and -0.23% at 110 C of the reading at tt (``gain_drift_cold``, ``gain_drift_hot``), which is 2.4 codes at 1.2 V
+     - gain and zero that the host applies
+
+The zero's drift with temperature has no row of its own. Across the three corners, which also change process and supply, the trimmed part's 0 V code moves between 6 and 7.
 
 Slope trim
 ----------
