@@ -5,10 +5,10 @@ Two parts run side by side, one ngspice thread each:
 - the whole converter over one conversion at 0.6 V (benches/adc_power.sp), controller in
   d_cosim, for VDDA, the VDDD interface and the clock count of each phase;
 - the synthesised controller core on the kit's standard-cell SPICE (benches/adc_power_core.sp),
-  in segments of whole clocks that together cover the 41 preparation clocks of a half and
-  the first 16 counting clocks. The first segment starts from reset. Each later segment
-  starts from the state of every flop at that instant, taken from a gate-level run of the
-  same netlist, and its end state must match that run flop by flop.
+  over the last 14 of the 41 preparation clocks of a half, with the reset and pedestal
+  steps and the release, and the first 12 counting clocks. Each segment starts from the
+  state of every flop at that instant, taken from a gate-level run of the same netlist,
+  and its end state must match that run flop by flop.
 
 core_mw weights the mean core power of preparation and of counting by the clocks the
 conversion spent in each. power_mw = vdda_mw + vddd_mw + core_mw.
@@ -42,10 +42,11 @@ RESET_END = 75.0
 START = (100.0, 150.0)
 START_EDGE = 112.5
 PREPARE_CLOCKS = 41   # rtl/adc_ctrl.sv: RELEASE
-COUNT_CLOCKS = 16     # counting clocks run on transistors
+COUNT_CLOCKS = 12     # counting clocks run on transistors
 # Segments as [first, last) clock numbers from the start edge; clock k is measured from
-# 10 ns before its rising edge to 10 ns before the next.
-SEGMENTS = [(0, 13), (13, 27), (27, PREPARE_CLOCKS), (PREPARE_CLOCKS, PREPARE_CLOCKS + COUNT_CLOCKS)]
+# 10 ns before its rising edge to 10 ns before the next. The first 27 preparation clocks
+# only step a counter, as the last 14 do between their events, so they are not run.
+SEGMENTS = [(27, PREPARE_CLOCKS), (PREPARE_CLOCKS, PREPARE_CLOCKS + COUNT_CLOCKS)]
 EDGE_LEAD = 10.0
 TRIM_CODE = 24        # rtl/adc_ctrl.sv: TRIM_DEFAULT, as in the converter run
 

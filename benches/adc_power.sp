@@ -9,7 +9,7 @@ vvin vin_src 0 0.6
 
 * normal mode and one start
 vtest_mode test_mode 0 0
-vstart start 0 pwl(0 0 10.01u 0 10.011u {vdig} 10.21u {vdig} 10.211u 0)
+vstart start 0 pwl(0 0 2.01u 0 2.011u {vdig} 2.21u {vdig} 2.211u 0)
 
 xharness vdda vddd vin_src start test_mode
 + busy done count_a count_b code_out clip_low clip_high adc_harness
@@ -17,10 +17,10 @@ xharness vdda vddd vin_src start test_mode
 .control
 set num_threads=1
 save vdda vddd busy done code_out count_a count_b vdda#branch vddd#branch
-tran 10n 80u
+tran 10n 68u
 
-meas tran t_busy when v(busy)=0.5 rise=1 from=10u to=11u
-meas tran t_done when v(done)=0.5 rise=1 from=11u to=80u
+meas tran t_busy when v(busy)=0.5 rise=1 from=2u to=3u
+meas tran t_done when v(done)=0.5 rise=1 from=3u to=68u
 meas tran i_vdda avg i(vdda) from=$&t_busy to=$&t_done
 meas tran i_vddd avg i(vddd) from=$&t_busy to=$&t_done
 let read_time = t_done + 150n

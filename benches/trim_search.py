@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Slope trim at one corner as the tester sets it, with the trimmed part's full scale and comparator lag.
+"""Slope trim at one corner as the tester sets it, with the trimmed part's full scale.
 
 The tester reads the slope in test mode at the default code (0.2 V and 0.8 V), picks the
 code with tester/trim.py, and the part is then converted at 0 V and 1.2 V in normal mode at
-that code. The comparator's lag is taken at the trimmed part's own normal slope.
+that code. The model bench does the same at the sign-off corners and more, so this bench
+serves the range crossings.
 """
 
 import sys
@@ -49,11 +50,6 @@ def conversions(run_dir, init, includes, code, points):
             for tag, (volts, mode, stop) in points.items()}
 
 
-def run(folder, template, includes, init, params):
-    text = deck(ROOT / template, includes, ROOT, params)
-    return run_all({folder: {"run.sp": text, ".spiceinit": init}})[folder.name]
-
-
 def main():
     run_dir = Path(required("SIGNOFF_DIR"))
     kit = Path(required("PDK_ROOT")) / KIT
@@ -77,11 +73,6 @@ def main():
     if fs_counts <= 0:
         raise BenchError(f"the trimmed part gives {fs_counts} counts from 0 to 1.2 V")
 
-    # Comparator lag at the trimmed part's own normal slope
-    slope = 1.2 / (fs_counts * PERIOD)
-    lag = run(run_dir / "lag", "benches/swap_offset.sp", includes, init, {"slope_normal": f"{slope:.6g}"})
-    delay, lag_a, lag_b = take(lag, ["delay_ns", "lag_a_normal_ns", "lag_b_normal_ns"], "swap_offset.sp")
-
     print(f"counts_default = {counts_default:.5g}")
     print(f"trim_code = {code}")
     print(f"counts_predicted = {predicted:.5g}")
@@ -90,10 +81,6 @@ def main():
     print(f"clip_low_0v0 = {zero.clip_low}")
     print(f"code_1v2 = {full.code}")
     print(f"clip_high_1v2 = {full.clip_high}")
-    print(f"slope_vms = {slope * 1e-3:.5g}")
-    print(f"lag_a_ns = {lag_a:.4g}")
-    print(f"lag_b_ns = {lag_b:.4g}")
-    print(f"delay_ns = {delay:.4g}")
     return 0
 
 

@@ -124,6 +124,11 @@ Each half takes 41 clocks of preparation and then counts. The reset switch is cl
 
 The code carries an offset of a few LSB at 0 V (6 at tt and ss_cold, 7 at ff_hot, after trim in the ``trim`` bench), made of the pedestal, the synchroniser's two clocks and the comparator lag, less the zero constant. After trim the gain lies within 1024 to 1088 counts from 0 to 1.2 V. Both are removed by the two-point calibration of the tester procedure below.
 
+Input source
+------------
+
+VIN may come from a source of up to 300 kOhm, for example a thermal diode biased at a few uA (about 5 to 10 kOhm) or a resistive divider. The comparator's input kicks back when it decides, and a high source impedance lets that charge settle more slowly, which delays the trip by the same amount at every input. Through 300 kOhm a normal-mode conversion of 0.3 V at tt trips 0.35 LSB later in the mean of its halves than through 1 kOhm (``source_impedance_shift``), and reads one code higher. On the comparator path alone the same source gave 0.39 LSB at ss_cold and 0.32 LSB at ff_hot (``signoff sim`` of ``ramp_path`` with the longer input resistor, run while it was built). The shift is an offset, so it is calibrated out when the part is calibrated through the source it will see. The noise of such a source is not in the noise figures below, which have VIN through 1 kOhm.
+
 Electrical characteristics
 --------------------------
 
@@ -278,27 +283,27 @@ At each corner the ``model`` bench first trims the part as the tester does, from
      - ss_cold
      - ff_hot
    * - Trim code
-     - TT_CODE
+     - 26
      - 3
      - 59
    * - INL, nominal offset
-     - TT_INL_N
+     - 0.20 LSB
      - 0.20 LSB
      - 0.28 LSB
    * - INL, raw offset + 5.16 mV
-     - TT_INL_P
+     - 0.25 LSB
      - 0.18 LSB
      - 0.29 LSB
    * - INL, raw offset - 5.16 mV
-     - TT_INL_M
+     - 0.20 LSB
      - 0.19 LSB
      - 0.33 LSB
    * - DNL, worst of the three
-     - TT_DNL
+     - 0.04 LSB
      - 0.04 LSB
      - 0.03 LSB
    * - LSB, average code width
-     - TT_LSB
+     - 1.147 mV
      - 1.139 mV
      - 1.137 mV
 
@@ -318,17 +323,17 @@ The model is held to the transistors at every corner. The ``model`` bench conver
      - ff_hot
    * - Normal-mode codes at 0, 0.3, 0.6, 0.9 and 1.2 V, transistors
      -
-     - TT_CODES
+     - 6, 268, 529, 791, 1052
      - 6, 270, 533, 797, 1060
      - 7, 271, 535, 799, 1063
    * - Largest difference of the model's codes
      - 1 code
-     - TT_NERR
+     - 0
      - 0
      - 0
    * - Largest difference of the model's test-mode half counts at 0.2, 0.5 and 0.8 V
      - 1 count
-     - TT_TERR
+     - 0
      - 0
      - 1
 
@@ -349,32 +354,32 @@ The two halves quantise half a count apart, so each code transition is the step 
      - ff_hot
    * - Comparator, .noise
      -
-     - TT_CMP
+     - 105.7 uV
      - 92.7 uV
      - 123.5 uV
    * - Reset kT/C at the trimmed capacitance
      -
-     - TT_KTC
+     - 14.3 uV
      - 14.5 uV
      - 14.4 uV
    * - Ramp current, integrated to 0.6 V
      -
-     - TT_R06
+     - 51.2 uV
      - 57.1 uV
      - 46.1 uV
    * - Ramp current, integrated to 1.1 V
      -
-     - TT_R11
+     - 78.5 uV
      - 87.0 uV
      - 71.4 uV
    * - One decision at 1.1 V, all three
      -
-     - TT_D11
+     - 0.115 LSB
      - 0.112 LSB
      - 0.126 LSB
    * - Transition noise, worst of the five transitions
      - 0.25 LSB (project)
-     - TT_TN
+     - 0.127 LSB
      - 0.129 LSB
      - 0.144 LSB
 

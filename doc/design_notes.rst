@@ -306,7 +306,7 @@ The ramp's noise depends on where its table starts
    The ramp's current noise is mostly 1/f (corner about 1 kHz in normal mode). Its integral over a 51 us ramp is 55 uV from the white part alone, 73.5 uV with the density from 10 Hz and 82 uV from 1 Hz, which is where the deck's table starts. Noise below 1 Hz changes slower than a sweep of the model and acts as a slow gain change, so it is left out. The 1/f part also changes little between the two halves of a conversion, so the model draws it once for both, which counts it in full in the code.
 
 Calibration on the rounded code
-   The tester took its zero from the half-count sum and applied it to the rounded code, so a quarter count of comparator offset moved the calibrated error by half an LSB. Calibrating on the sum itself fixed the mean, but a single conversion at each calibration point is still known only to one count of the sum when both halves step on the same input. At an offset of -0.25 count the worst calibrated error was 0.550 LSB on the model with ideal tables. PLACEHOLDER_CAL
+   The tester took its zero from the half-count sum and applied it to the rounded code, so a quarter count of comparator offset moved the calibrated error by half an LSB. Calibrating on the sum itself fixed the mean, but a single conversion at each calibration point is still known only to one count of the sum when both halves step on the same input. At an offset of -0.25 count the worst calibrated error was 0.550 LSB on the model with ideal tables. The tester now takes four conversions a quarter of an LSB (0.285 mV) apart at each calibration point and fits gain and zero by least squares over the eight. On the same model the worst calibrated error is 0.129 LSB at whole quarter counts of offset and 0.224 LSB at an eighth of a count, the hardest case for four steps (``tests/test_calibration_model.py``).
 
 A clock inside the co-simulated controller
    Every corner of the analog clock pulse is a breakpoint at which ngspice cuts its time step to a tenth, so a normal-mode conversion takes about 36 time points a clock. With the clock made inside the Verilog of the d_cosim wrapper instead, a 1.2 V normal-mode conversion at tt took 51 s against 310 s with the same counts. The run printed "time reversal in Icarus Shim VPI" errors, because ngspice rejected a step that had already passed a clock event that Icarus had run, and a clock from XSPICE's d_osc did the same. A clock-to-output delay in d_cosim also stopped runs on a time step too small. Neither was adopted, and the clock stays an analog pulse source.

@@ -182,5 +182,5 @@ Once every row of the specification stood (commit eb14ef5), the converter was re
    * - R28
      - The comparator benches drove RAMP from an ideal source through 1 kOhm, which pulls kickback back within about 20 ns, and VIN always came through 1 kOhm.
      - moderate (bench realism)
-     - PLACEHOLDER
-     - PLACEHOLDER
+     - ``ramp_path`` runs the comparator on the real path, the ramp source charging the ramp capacitor at code 24 through the swap network, and reads the trip level and lag of each swap state beside the ideal ramp's at the same slope. ``source_impedance`` converts 0.3 V on the whole converter through 1 kOhm and through 300 kOhm, the largest source impedance the datasheet states. On the real path the lag and trip agreed with the ideal ramp's within 0.4 ns and 5 uV at tt, and the kickback left on RAMP was about 30 uV.
+     - ``comparator_delay_real_path`` and ``residual_offset_real_path`` at every corner, and ``source_impedance_shift`` at tt (half an LSB at most).

@@ -12,7 +12,6 @@ is built and judged, which needs no conversion on transistors.
 
 import bisect
 import math
-import os
 import statistics
 import subprocess
 import sys
@@ -59,8 +58,8 @@ TEST_POINTS = (0.2, 0.5, 0.8)
 # ends them, and 0.5 V when a part with the most counts has finished
 TEST_STOPS = {0.2: "12u", 0.5: "18u", 0.8: "26u"}
 
-# Four ngspice runs at once; signoff runs other benches beside this one
-WORKERS = 4
+# Three ngspice runs at once; signoff runs other benches beside this one
+WORKERS = 3
 SEED = 1
 
 # The ramp capacitor is 0.16 pF for each unit of CAPACITANCE_BASE + code

@@ -110,12 +110,13 @@ def test_flops_and_unknown_sequential_cell():
 
 def test_segments_start_with_the_clock_low_and_cover_whole_clocks():
     segments = adc_power.SEGMENTS
-    assert segments[0][0] == 0
     for (_, last), (first, _) in zip(segments, segments[1:]):
         assert last == first
     assert segments[-1][1] == adc_power.PREPARE_CLOCKS + adc_power.COUNT_CLOCKS
     assert any(last == adc_power.PREPARE_CLOCKS for _, last in segments)
-    for first, _ in segments[1:]:
+    for first, _ in segments:
+        if first == 0:
+            continue
         begin = adc_power.segment_start(first)
         # low from the falling edge at 37.5 ns to the rising edge at 62.5 ns of each period
         phase = (begin - adc_power.FIRST_EDGE) % adc_power.PERIOD

@@ -19,7 +19,7 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) in the clean-clone run of `.ci/run` on commit c8f306c, at the corners named in each column. The verdict of that run was SIGNOFF PASS. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) in the clean-clone run of `.ci/run` on commit CIREF, at the corners named in each column. The verdict of that run was SIGNOFF PASS. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -34,10 +34,10 @@ Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (co
 | loop_pm_test | 60 deg | schematic loop, extracted cells as load | 84.4 | 84.6 | 83.5 |
 | bias_startup, 10 us supply ramp | 10 us | schematic bias_gen, extracted comparator as load | 0.43 us | 0.46 us | 0.38 us |
 | power, normal mode, 0.6 V, VDDA and VDDD | 0.8 mW (tt) | whole converter, drawn cells extracted; controller core on the kit's standard-cell SPICE | 0.400 mW | | |
-| model_inl, worst of the nominal offset and raw offsets of +/- 7.5 mV | 1 LSB | model, tables from the same corner | 0.43 LSB | 0.54 LSB | 0.44 LSB |
-| model_inl_stretch | 0.5 LSB (stretch) | model | met | missed (listed) | met |
-| model_dnl, the same three runs | 0.5 LSB | model | 0.26 LSB | 0.31 LSB | 0.21 LSB |
-| model_agreement, test-mode code at 0.5 V, model less transistors | 2 codes | model and whole converter | 1 | 0 | 0 |
+| model_inl, trimmed part, 50% transition levels with the noise off, worst of the nominal offset and raw offsets 3 sigma either side | 1 LSB | model, tables from the same corner | 0.25 LSB | 0.20 LSB | 0.33 LSB |
+| model_inl_stretch | 0.5 LSB (stretch) | model | met | met | met |
+| model_dnl, the same three runs | 0.5 LSB | model | 0.04 LSB | 0.04 LSB | 0.03 LSB |
+| model_agreement, test-mode code at 0.5 V at the default trim code, model less transistors | 2 codes | model and whole converter | 0 | 0 | 0 |
 | ctrl_bench, failed checks of the controller testbench around the model | 0 | RTL in Icarus, ideal tables | 0 | | |
 | ctrl_reset, unknown controller outputs after reset | 0 | RTL in Icarus | 0 | | |
 | ctrl_setup_slack, ctrl_hold_slack, slow and fast Liberty corners, 5% derate | at least 0 ns | stock ORFS flow, routed | 4.71 ns, 0.12 ns | | |
@@ -47,11 +47,15 @@ The power figure is the sum of three parts. VDDA gives 0.334 mW and the VDDD int
 
 test_code_0v5 is at the top of its limits. It was 55 before the comparator was redrawn, and the redrawn comparator's lag moved the 0.5 V test-mode conversion by one count. Its centre, 53, would need a slope about 4.6% lower at the default trim code, or a larger test-mode zero constant, which would clip a 0 V test-mode conversion at ff_hot.
 
-The project adds rows of its own, from the design review. The trim rows come from the `trim` bench, which does at each corner what the tester does: it reads the slope from test-mode conversions at 0.2 and 0.8 V at the default code, chooses the code with `tester/trim.py`, converts 0 V and 1.2 V in normal mode at that code, and reads the comparator's lag at the trimmed part's own slope.
+The project adds rows of its own, from the design review. At each corner the `model` bench does what the tester does: it reads the slope from test-mode conversions at 0.2 and 0.8 V at the default code, chooses the code with `tester/trim.py`, converts 0, 0.3, 0.6, 0.9 and 1.2 V in normal mode at that code on the whole converter, and reads the comparator's lag at the trimmed part's own slope. It then builds the model of the trimmed part from block runs at that corner and holds it to those conversions. The `trim` bench does the trim and the full scale alone at the two range crossings.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | fs_counts, normal-mode counts from 0 to 1.2 V after trim | 1024 to 1088 | whole converter, drawn cells extracted | 1046 (code 26) | 1053.5 (code 3) | 1056 (code 59) |
+| normal_agreement, normal-mode codes at 0, 0.3, 0.6, 0.9 and 1.2 V after trim, model less transistors | 1 code | model and whole converter | 0 | 0 | 0 |
+| test_count_agreement, test-mode half counts at 0.2, 0.5 and 0.8 V, model less transistors | 1 count | model and whole converter | 0 | 0 | 1 |
+| transition_noise, worst of five transitions, comparator, ramp and reset noise | 0.25 LSB | model, noise from .noise of the blocks | 0.127 LSB | 0.129 LSB | 0.144 LSB |
+| model_inl_untrimmed, INL of an untrimmed part (code 24), the planted reset-switch fault's row | 1 LSB | model | | | 0.32 LSB |
 | fs_counts_fast_cold, ff_hot at -20 C | 1024 to 1088 | whole converter, drawn cells extracted | | | 1065 (code 61) |
 | fs_counts_slow_hot, ss_cold at 110 C | 1024 to 1088 | whole converter, drawn cells extracted | | 1070.5 (code 5) | |
 | zero_input_clip_normal, clip_low of a normal-mode 0 V conversion after trim | 0 | whole converter, drawn cells extracted | 0 (code 6) | 0 (code 6) | 0 (code 7) |
@@ -59,6 +63,9 @@ The project adds rows of its own, from the design review. The trim rows come fro
 | comparator_delay, mean lag of both swap states behind the static trip at the trimmed slope | 50 ns | extracted comparator and swap network | 27.4 ns (26.4 / 28.4) | 43.5 ns (38.4 / 48.7) | 26.0 ns (24.6 / 27.4) |
 | comparator_delay_margin, the same with 10% margin | 45 ns (stretch) | extracted comparator and swap network | met | met | met |
 | comparator_delay_spread, mean + 3 sigma of 30 samples at 22.7 V/ms | 50 ns | extracted comparator and swap network | 25.9 to 29.7 ns | | |
+| comparator_delay_real_path, mean lag of both states with the real ramp source at code 24 | 50 ns | extracted comparator and swap network, schematic ramp path | RPT | RPS | RPF |
+| residual_offset_real_path, mean trip of both states less VIN on the real path, lag included | +/- 1.5 mV | extracted comparator and swap network, schematic ramp path | RRT | RRS | RRF |
+| source_impedance_shift, mean trip of both halves through 300 kOhm less through 1 kOhm, 0.3 V | +/- 0.5 clock | whole converter, drawn cells extracted | SIT | | |
 | gain_drift_cold, normal-mode slope at -20 C against 27 C | +/- 0.3% | analog top, drawn cells extracted | -0.206% | | |
 | gain_drift_hot, normal-mode slope at 110 C against 27 C | +/- 0.3% | analog top, drawn cells extracted | -0.226% | | |
 | test_unit_ratio, I_test / (8 I_normal) - 1, mean +/- 3 sigma of 30 samples | +/- 1% | schematic ramp path | -0.96 to 0.97% | | |
@@ -72,7 +79,7 @@ The project adds rows of its own, from the design review. The trim rows come fro
 | reset_residue_slow_hot, the same at ss_cold with the temperature at 110 C | +/- 0.2 mV | analog top, schematic ramp path, drawn cells extracted | | 0.00014 mV | |
 | bottom_plate_low, during discharge | at least -100 mV | analog top, schematic ramp path, drawn cells extracted | -32.9 mV | -25.9 mV | -44.8 mV |
 
-Untrimmed, the test-mode readings at the default code gave 1040 counts at tt, 1264 at ss_cold and 824 at ff_hot (816 at ff_hot and -20 C, 1248 at ss_cold and 110 C). The test-mode sums are quantised to 8 normal-mode counts, so the trimmed counts lie within about 31 counts of the aim of 1056. A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, modes, timing, trim, linearity and the tester's accuracies. `signoff/pending` lists everything that is still open: the INL stretch target at ss_cold and the second, supply-referred input range.
+Untrimmed, the test-mode readings at the default code gave 1040 counts at tt, 1264 at ss_cold and 824 at ff_hot (816 at ff_hot and -20 C, 1248 at ss_cold and 110 C). The test-mode sums are quantised to 8 normal-mode counts, so the trimmed counts lie within about 31 counts of the aim of 1056. A figure of 0 for bias_startup_slow means that the bias currents were already within 1% of their final values when the supply reached its level. The datasheet, `doc/datasheet.rst`, gives the same figures with the pins, modes, timing, trim, linearity and the tester's accuracies. `signoff/pending` lists everything that is still open: the second, supply-referred input range.
 
 The two drawn cells have configurations of kind analog of their own, and both ended in SIGNOFF PASS in the same CI run:
 
@@ -93,9 +100,9 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 | Fault | Row that must fail | Seen |
 |---|---|---|
 | Miller capacitor of vi_opamp ten times too small | loop_pm_normal | 40.3 deg at ff_hot |
-| Reset switch placed from the thin-oxide symbol | model_inl | 5.47 LSB at ff_hot |
+| Reset switch placed from the thin-oxide symbol | model_inl_untrimmed | 5.45 LSB at ff_hot |
 | One input-pair finger of the comparator layout wired to the other device | LVS of signoff/comparator.toml | input pair 30 and 50 um wide against 40 um |
-| Controller reads the comparator without the XOR with swap | ctrl_bench | 276 failed checks |
+| Controller reads the comparator without the XOR with swap | ctrl_bench | 413 failed checks |
 
 ## Commands
 
