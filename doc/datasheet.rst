@@ -122,7 +122,7 @@ Conversion timing
 
 Each half takes 41 clocks of preparation and then counts. The reset switch is closed from the half's start, the bottom plate goes to the pedestal at clock 16, the reset switch opens at clock 32 and the bottom plate returns to VSSA at clock 33. RAMP_EN steers the ramp current onto RAMP at clock 41 (half a clock later in the second half), and counting stops at the synchronised trip or at the end of the window. A normal-mode conversion of an input V therefore takes about 2 x (60 + V / 1.14 mV) clocks on a trimmed part (41 of preparation, 17 for the ramp to climb from the pedestal and 2 of synchroniser), 59 us at 0.6 V, and at most 2 x (41 + 1536 + 3) clocks (158 us) when both halves clip. A test-mode conversion takes at most 2 x (41 + 192 + 3) clocks (23.6 us).
 
-The code carries an offset of a few LSB at 0 V (6 at tt and ss_cold, 7 at ff_hot, after trim in the ``trim`` bench), made of the pedestal, the synchroniser's two clocks and the comparator lag, less the zero constant. After trim the gain lies within 1024 to 1088 counts from 0 to 1.2 V. Both are removed by the two-point calibration of the tester procedure below.
+The code carries an offset of a few LSB at 0 V (6 at tt and ss_cold, 7 at ff_hot, after trim in the ``model`` bench), made of the pedestal, the synchroniser's two clocks and the comparator lag, less the zero constant. After trim the gain lies within 1024 to 1088 counts from 0 to 1.2 V. Both are removed by the two-point calibration of the tester procedure below.
 
 Input source
 ------------
@@ -132,7 +132,7 @@ VIN may come from a source of up to 300 kOhm, for example a thermal diode biased
 Electrical characteristics
 --------------------------
 
-The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` in the clean-clone run of ``.ci/run`` on commit c8f306c. The corners are tt (27 C, VDDA 3.3 V, VDDD 1.2 V), ss_cold (-20 C, 3.0 V, 1.08 V, wcs passives) and ff_hot (110 C, 3.6 V, 1.32 V, bcs passives). Wherever a bench holds the comparator or the swap network they are simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic with estimated wire loads. Model figures come from the real-number model with tables taken from those netlists at the same corner. A blank cell was not run at that corner, and the test-mode code is only judged at tt.
+The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` in the clean-clone run of ``.ci/run`` on commit fe3ba53. The corners are tt (27 C, VDDA 3.3 V, VDDD 1.2 V), ss_cold (-20 C, 3.0 V, 1.08 V, wcs passives) and ff_hot (110 C, 3.6 V, 1.32 V, bcs passives). Wherever a bench holds the comparator or the swap network they are simulated from their extracted layouts (Magic, capacitance only), and every other block from its schematic with estimated wire loads. Model figures come from the real-number model with tables taken from those netlists at the same corner. A blank cell was not run at that corner, and the test-mode code is only judged at tt.
 
 .. list-table::
    :header-rows: 1
@@ -209,24 +209,42 @@ The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` in 
      - 0.400 mW
      -
      -
-   * - Normal-mode INL, worst of nominal and +/- 7.5 mV offset, default trim code
+   * - Normal-mode INL after trim, 50% transition levels, worst of the nominal and the raw offset 3 sigma either side
      - 1 LSB (0.5 LSB stretch)
      - model
-     - 0.43 LSB
-     - 0.54 LSB
-     - 0.44 LSB
+     - 0.25 LSB
+     - 0.20 LSB
+     - 0.33 LSB
    * - Normal-mode DNL, same runs
      - 0.5 LSB
      - model
-     - 0.26 LSB
-     - 0.31 LSB
-     - 0.21 LSB
+     - 0.04 LSB
+     - 0.04 LSB
+     - 0.03 LSB
+   * - Transition noise, worst of five transitions
+     - 0.25 LSB (project)
+     - model, noise from .noise of the blocks
+     - 0.127 LSB
+     - 0.129 LSB
+     - 0.144 LSB
    * - Test-mode code at 0.5 V, model less transistors
      - 2 codes
      - model and whole converter
+     - 0
+     - 0
+     - 0
+   * - Normal-mode codes at 0, 0.3, 0.6, 0.9 and 1.2 V after trim, model less transistors
+     - 1 code (project)
+     - model and whole converter
+     - 0
+     - 0
+     - 0
+   * - Test-mode half counts at 0.2, 0.5 and 0.8 V, model less transistors
+     - 1 count (project)
+     - model and whole converter
+     - 0
+     - 0
      - 1
-     - 0
-     - 0
    * - Counts from 0 to 1.2 V after trim
      - 1024 to 1088 (project)
      - whole converter, controller in d_cosim
@@ -245,12 +263,12 @@ The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` in 
      - 1052
      - 1060
      - 1063
-   * - LSB (average code width) at the default trim code
+   * - LSB (average code width) after trim
      -
      - model
-     - 1.165 mV
-     - 0.951 mV
-     - 1.449 mV
+     - 1.147 mV
+     - 1.139 mV
+     - 1.137 mV
    * - RAMP start level at release
      -
      - analog top
@@ -264,7 +282,7 @@ The figures below come from one run of ``signoff run signoff/ramp_adc.toml`` in 
      - 1.49 ns
      - 1.09 ns
 
-The power figure is the sum of three parts at tt. VDDA draws 0.334 mW and the VDDD interface (the level shifters' inputs and COMP) 7 nW, both averaged over one whole normal-mode conversion of 0.6 V with the controller in d_cosim. The controller core draws 0.067 mW: the synthesised controller (375 cells of sg13g2_stdcell, 84 flops, with the Liberty's wire loads) runs on the kit's transistor netlists for the 41 preparation clocks of a half and its first 16 counting clocks, and its mean power in preparation (0.0633 mW) and in counting (0.0668 mW) is weighted by the clocks the conversion spent in each, 92.9% of them counting. The core runs at reltol 1e-3, which read its charge 0.9% low against 1e-4 over six counting clocks. One sg13g2_buf_8 drives the clock and stands for the last stage of a clock tree; the rest of a clock tree, and whatever reads the outputs beyond one buffer input each, are not included.
+The power figure is the sum of three parts at tt. VDDA draws 0.334 mW and the VDDD interface (the level shifters' inputs and COMP) 7 nW, both averaged over one whole normal-mode conversion of 0.6 V with the controller in d_cosim. The controller core draws 0.066 mW. The synthesised controller (396 cells of sg13g2_stdcell, 84 flops, with the Liberty's wire loads) runs on the kit's transistor netlists for the last 14 of the 41 preparation clocks of a half, which hold its reset, pedestal and release steps, and its first 12 counting clocks. Its mean power in preparation (0.0640 mW) and in counting (0.0665 mW) is weighted by the clocks the conversion spent in each, 92.9% of them counting. The core runs at reltol 1e-3, which read its charge 0.9% low against 1e-4 over six counting clocks. One sg13g2_buf_8 drives the clock and stands for the last stage of a clock tree; the rest of a clock tree, and whatever reads the outputs beyond one buffer input each, are not included.
 
 The controller passes its testbench around the model with no failed check and its Icarus reset test with no unknown output. Through the stock OpenROAD flow at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate its worst setup slack is 4.71 ns, its worst hold slack 0.12 ns, and detailed routing ends with no violation.
 
@@ -423,7 +441,7 @@ The ramp capacitor is a fixed 16.16 pF and 63 units of 0.16 pF in six binary-wei
 
 TRIM5 to TRIM0 are static. The controller copies ``trim_code`` into its trim register on every idle clock, holds it from start to done, and resets it to 24. The tester reads the test-mode conversions at 0.2 and 0.8 V at code 24, chooses the code with ``tester/trim.py`` (``tester/README.rst``, section Slope trim) and writes it to ``trim_code``.
 
-The ``trim`` bench does the same at each corner on the whole converter with the controller in d_cosim, and then converts 0 V and 1.2 V in normal mode at the chosen code. In the clean-clone run of ``.ci/run`` on commit c8f306c it gave:
+The ``model`` bench does the same at each corner on the whole converter with the controller in d_cosim, and then converts 0 V and 1.2 V (and 0.3, 0.6 and 0.9 V) in normal mode at the chosen code. The ``trim`` bench does the trim and the full scale alone at the two range crossings. In the clean-clone run of ``.ci/run`` on commit fe3ba53 they gave:
 
 .. list-table::
    :header-rows: 1
@@ -487,12 +505,13 @@ After a two-point calibration at 27 C a drift of 0.2% moves a 1.2 V reading by a
 Not met
 -------
 
-- The INL stretch target of 0.5 LSB is missed at ss_cold (0.54 LSB). Stretch rows gate nothing.
-- The test-mode code at 0.5 V is 55 at tt, inside 50 to 56 but not at its centre, 53. The default trim code keeps the slope that the code was locked at. Reaching 53 would need a slope about 4.6% lower at the default code, or a larger test-mode zero constant, which would clip a 0 V test-mode conversion at ff_hot.
+- The test-mode code at 0.5 V is 56 at tt, inside 50 to 56 but not at its centre, 53. The default trim code keeps the slope that the code was locked at. Reaching 53 would need a slope about 4.6% lower at the default code, or a larger test-mode zero constant, which would clip a 0 V test-mode conversion at ff_hot.
 - The tester's slope screens still span the untrimmed range, so on a trimmed part they catch only gross faults.
 - The second, higher input range referred to the supply is not built yet.
-- Linearity is a model figure, with tables from transistor runs at the same corner. No transistor-level sweep of the whole range was run.
-- Noise figures are .noise estimates of the comparator at its trip point, the first stage's output referred to the input with its 1 kHz gain. ngspice has no periodic noise analysis.
+- Linearity and transition noise are model figures, with tables from transistor runs at the same corner. On transistors the part converts five inputs in normal mode at every corner, and no transistor-level sweep of the whole range was run.
+- Noise figures are .noise estimates. The comparator's is taken at its trip point, the first stage's output referred to the input with its 1 kHz gain, and the ramp's from the density of its output current from 1 Hz. ngspice has no periodic noise analysis.
+- The calibrated accuracy is shown on tester records made by the model of an ideal, noise-free part, not on transistors.
+- The noise of a high-impedance source is not in the noise figures, which have VIN through 1 kOhm.
 
 Plots
 -----
@@ -505,4 +524,4 @@ Plots
 
 .. image:: layout_swap_network.png
 
-The linearity, ramp-current and noise curves are made by ``scripts/plot_datasheet.py`` from the run folders of the clean-clone run of ``.ci/run`` on commit 0eb76e7, whose figures equal those of c8f306c in every row. The layouts come from the built GDS (``scripts/plot_layout.py``). ``make plots`` redraws all of them from the last ``signoff run``.
+The linearity, ramp-current and noise curves are made by ``scripts/plot_datasheet.py`` from the run folders of the clean-clone run of ``.ci/run`` on commit fe3ba53. The layouts come from the built GDS (``scripts/plot_layout.py``). ``make plots`` redraws all of them from the last ``signoff run``.

@@ -291,16 +291,16 @@ Linearity, noise and calibration
 --------------------------------
 
 The model's linearity rows measured the sweep's noise
-   With one noisy conversion a step, a transition was placed wherever the noise of that step put it, so DNL read 0.256 LSB at tt against 0.058 with the noise off. The linearity sweeps now run with ``+noiseless``, which sets every noise sample of the model to zero, and the transitions of the noise-free record are the 50% points that IEEE Std 1241 defines, to within half a step. The sweep is taken at the trim code that the bench's own trim search chose. At tt the nominal run now gives INL 0.20 LSB and DNL 0.04 LSB (``signoff sim`` of ``model`` on 9339496).
+   With one noisy conversion a step, a transition was placed wherever the noise of that step put it, so DNL read 0.256 LSB at tt against 0.058 with the noise off. The linearity sweeps now run with ``+noiseless``, which sets every noise sample of the model to zero, and the transitions of the noise-free record are the 50% points that IEEE Std 1241 defines, to within half a step. The sweep is taken at the trim code that the bench's own trim search chose. At tt the nominal run now gives INL 0.20 LSB and DNL 0.04 LSB (clean-clone CI run of fe3ba53).
 
 Swapped codes passed the linearity code
    The cumulative histogram counts samples below each code, so two codes swapped over their whole width leave every transition in place. The code now checks the order of the record before it takes the histogram, with the three rules of ``tester/linearity.py``. A dither of one code about a transition still passes, so the rules also serve a record with noise.
 
 The model's normal-mode gain was unchecked
-   The only transistor figure the model was held to was a test-mode code. The model bench now converts five inputs in normal mode on transistors at the trimmed code, and at tt, ss_cold and ff_hot the model gave the same five codes as the transistors in ``signoff sim`` runs on 9339496. In test mode the half counts differ by one count at most (ff_hot).
+   The only transistor figure the model was held to was a test-mode code. The model bench now converts five inputs in normal mode on transistors at the trimmed code, and at tt, ss_cold and ff_hot the model gave the same five codes as the transistors in the clean-clone CI run of fe3ba53. In test mode the half counts differ by one count at most (ff_hot).
 
 Transition noise is the noise of one decision
-   The two halves quantise half a count apart, so each code transition is the step of one half, and the other half steps half an LSB away. Averaging the halves does not reduce the transition noise, which is the noise of a single decision. At tt at 1.1 V the model's decisions carry 105.7 uV from the comparator, 14.3 uV of reset kT/C and 77 uV from the ramp, 0.115 LSB together, and the fit of the transition's steepness gave 0.127 LSB from 40 conversions at each of 31 inputs.
+   The two halves quantise half a count apart, so each code transition is the step of one half, and the other half steps half an LSB away. Averaging the halves does not reduce the transition noise, which is the noise of a single decision. At tt at 1.1 V the model's decisions carry 105.7 uV from the comparator, 14.3 uV of reset kT/C and 78 uV from the ramp, 0.115 LSB together, and the fit of the transition's steepness gave 0.127 LSB from 40 conversions at each of 31 inputs (same run).
 
 The ramp's noise depends on where its table starts
    The ramp's current noise is mostly 1/f (corner about 1 kHz in normal mode). Its integral over a 51 us ramp is 55 uV from the white part alone, 73.5 uV with the density from 10 Hz and 82 uV from 1 Hz, which is where the deck's table starts. Noise below 1 Hz changes slower than a sweep of the model and acts as a slow gain change, so it is left out. The 1/f part also changes little between the two halves of a conversion, so the model draws it once for both, which counts it in full in the code.
@@ -310,3 +310,6 @@ Calibration on the rounded code
 
 A clock inside the co-simulated controller
    Every corner of the analog clock pulse is a breakpoint at which ngspice cuts its time step to a tenth, so a normal-mode conversion takes about 36 time points a clock. With the clock made inside the Verilog of the d_cosim wrapper instead, a 1.2 V normal-mode conversion at tt took 51 s against 310 s with the same counts. The run printed "time reversal in Icarus Shim VPI" errors, because ngspice rejected a step that had already passed a clock event that Icarus had run, and a clock from XSPICE's d_osc did the same. A clock-to-output delay in d_cosim also stopped runs on a time step too small. Neither was adopted, and the clock stays an analog pulse source.
+
+Sign-off run time with the transistor anchor
+   The ``model`` bench now trims the part and converts three test-mode and five normal-mode inputs on transistors at each corner, and the ``trim`` bench runs only at the two crossings. A normal-mode conversion costs about 2.7 s of CPU a simulated microsecond, and the five normal-mode inputs add up to about 300 us at each corner. In ``signoff sim`` at tt on a quiet machine the bench took 23.5 CPU-minutes, 60% of it in the normal-mode conversions and 19% in the model's own runs. The first clean-clone run with it, on b50083d with two helper simulations beside it, took 2120 s and 217 CPU-minutes. Three cuts followed. ``adc_power`` runs the controller core over the last 14 preparation clocks and the first 12 counting clocks instead of all 41 and 16 (the core's power moved from 0.0664 to 0.0663 mW), the ``trim`` bench no longer reads a lag that no row uses, and the model bench runs three ngspice processes at once instead of four. The run on fe3ba53 took 1714 s and 191 CPU-minutes, inside 30 minutes but over the budget of 150 CPU-minutes. The clock inside the co-simulated controller (above) would have cut the conversions to about a sixth, and it stays the way to bring the run back under its budget once ngspice's Icarus bridge can follow a rejected time step.

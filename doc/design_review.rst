@@ -21,7 +21,7 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - Near 0 V one half always clipped. RAMP was reset to VSSA, so with a few millivolts of raw offset one half read tripped at release and the code followed (VIN + Vos)/2, giving DNL of +1 LSB and INL up to 2.5 LSB at the low end.
      - serious
      - RAMP starts about 20 mV below ground. During reset the capacitor's bottom plate is taken to VPED and it returns to VSSA before the ramp is released. The controller subtracts a zero constant for each mode and saturates the code at zero.
-     - ``adc_test`` converts 0 V and prints both half counts and the clip flags (own row ``zero_input_clip``), and ``ramp_reset`` prints the start level (about -20 mV). ``model_inl`` and ``model_dnl`` at every corner are the worst of the nominal offset and raw offsets of +7.5 and -7.5 mV, which cover the 3-sigma raw offset.
+     - ``adc_test`` converts 0 V and prints both half counts and the clip flags (own row ``zero_input_clip``), and ``ramp_reset`` prints the start level (about -20 mV). ``model_inl`` and ``model_dnl`` at every corner are the worst of the nominal offset and the raw offset moved 3 sigma either way (R25).
    * - R3
      - The level shifter's hardest case is slow silicon at -20 C with VDDA 3.6 V and VDDD 1.08 V, where the latch PMOS is strongest against the weakest pull-down. No locked corner has that crossing, and a dead shifter stops the whole converter.
      - serious
@@ -41,11 +41,11 @@ The plan was read by reviewers who had no part in it, working concrete cases by 
      - A model with scalar slope, delay, offset and noise has zero INL whatever the transistors do.
      - serious (verification)
      - The model takes tables from block runs at the corner.
-     - ``model_inl`` at every corner, and the planted circuit fault (the reset switch on the thin-oxide device), which takes ``model_inl`` to 5.75 LSB at ff_hot in the faults check of the CI run of commit 000d211.
+     - ``model_inl`` at every corner, and the planted circuit fault (the reset switch on the thin-oxide device), judged on ``model_inl_untrimmed`` at ff_hot since R22 (5.45 LSB in the faults check of the clean-clone CI run of fe3ba53).
    * - R7
      - Power left out the controller core.
      - minor
-     - ``adc_power`` runs the synthesised controller on the kit's standard-cell SPICE beside the converter run, in four segments of whole clocks, and adds its power weighted by phase.
+     - ``adc_power`` runs the synthesised controller on the kit's standard-cell SPICE beside the converter run, over the last 14 preparation clocks of a half and its first 12 counting clocks, and adds its power weighted by phase.
      - ``power`` in the clean-clone CI run of commit b1c0c1a: 0.367 mW at tt, of which 0.061 mW in the controller core.
    * - R8
      - The CI time budget undercounted the power run and the planted faults.
@@ -103,7 +103,7 @@ The first cut was read again at netlist level against the requirement and its ow
      - Fewer than 1024 codes at fast corners. The nominal slope is fixed by the test-mode code at 0.5 V, so 1.2 V takes about 848 counts at ff_hot.
      - serious (resolution)
      - A six-bit slope trim on the ramp capacitor, chosen by the tester from two test-mode conversions at the default code (R19).
-     - ``fs_counts`` from the ``trim`` bench, which measures, trims and then converts 0 and 1.2 V in normal mode on the whole converter at every corner.
+     - ``fs_counts`` from the ``model`` bench, which measures, trims and then converts 0 and 1.2 V (and three inputs between) in normal mode on the whole converter at every corner.
    * - R16
      - Normal-mode inputs from 0 to 4 mV read code 0 at ff_hot with clip_low low, because the zero constant equalled the typical 0 V average.
      - serious
@@ -138,11 +138,11 @@ Once every row of the specification stood (commit eb14ef5), the converter was re
      - The untrimmed resolution spread over the specified ranges was wider than the sign-off corners showed: 827.5 counts at ff with bcs passives, -20 C and 3.6 V, and 1266 at ss with wcs passives, 110 C and 3.0 V. It widens R15.
      - serious (resolution)
      - A six-bit slope trim on the ramp capacitor (R15), whose range takes every untrimmed part from 827.5 to 1266 counts into a window of 1024 to 1088 counts with steps of about 0.8%.
-     - ``fs_counts`` after trim at tt, ss_cold and ff_hot, ``fs_counts_fast_cold`` (ff_hot at -20 C) and ``fs_counts_slow_hot`` (ss_cold at 110 C), all from the ``trim`` bench (1046, 1053.5, 1056, 1065 and 1070.5 counts in the same run).
+     - ``fs_counts`` after trim at tt, ss_cold and ff_hot, ``fs_counts_fast_cold`` (ff_hot at -20 C) and ``fs_counts_slow_hot`` (ss_cold at 110 C), from the ``model`` bench at the three corners and the ``trim`` bench at the two crossings (1046, 1053.5, 1056, 1065 and 1070.5 counts in the same run, and again in the clean-clone run of fe3ba53).
    * - R20
      - ``comparator_delay`` was judged at the typical slope at every corner. At ss_cold's own, slower slope the mean lag was 48.4 ns and one swap state 54.8 ns, against the project's 50 ns. The comparator's bias from bias_gen varied from 3.84 to 7.06 uA over the corners, and a schematic comment gave the tail as 15 uA where it was 11.5 uA at ss_cold.
      - serious (the row passed only because of its bench's slope)
-     - The comparator is biased from a copy of the reference current (5.8 uA at tt, tail 17.4 uA, 15.5 uA at ss_cold). The ``trim`` bench reads the lag at the trimmed part's own slope and prints both swap states. M13, the PMOS of the level-down stage that state B waits on, is 6 um wide in the hand-drawn layout (R21).
+     - The comparator is biased from a copy of the reference current (5.8 uA at tt, tail 17.4 uA, 15.5 uA at ss_cold). The ``trim`` bench, and since R23 the ``model`` bench, reads the lag at the trimmed part's own slope and prints both swap states. M13, the PMOS of the level-down stage that state B waits on, is 6 um wide in the hand-drawn layout (R21).
      - ``comparator_delay`` at each corner's own trimmed slope (27.4, 43.5 and 26.0 ns in the same run, state B 48.7 ns at ss_cold), ``comparator_delay_margin`` (stretch, 45 ns), ``comparator_delay_spread`` (30 samples at tt) and ``comparator_lag`` of the drawn cell with both inputs ramped in turn.
    * - R21
      - The drawn comparator's first-stage outputs were routed unequally and long (N1 24.6 fF, P1 29.0 fF, 4.96 fF between them), because its script sorted nets onto spines by their mean position. Its ports were minimum Metal4 pads inside the cell, the NWell reached the cell edge, and nothing checked the common centroids, so rows rewritten AABB still passed LVS.
@@ -153,7 +153,7 @@ Once every row of the specification stood (commit eb14ef5), the converter was re
      - The model's INL and DNL mostly measured the noise of the sweep. One noisy conversion a sixteenth of an LSB gave DNL 0.256 LSB at tt against 0.058 with the noise off, and one stray sample could turn a partly swept code into a judged one and move the end-point line.
      - serious (the linearity figures did not mean what they said)
      - Transition levels are the 50% points of IEEE Std 1241, taken from a sweep with the model's noise off, where every conversion at a step gives the same code. Only codes whose two transitions lie inside the sweep are judged. The model runs at the trim code that the trim search chose for the corner. Transition noise is a figure of its own (R27).
-     - ``model_inl`` and ``model_dnl`` at every corner (0.25, 0.20 and 0.33 LSB, and 0.04, 0.04 and 0.03 LSB at tt, ss_cold and ff_hot in the clean-clone run of ``.ci/run`` on b50083d). ``model_inl_stretch`` is now met at every corner.
+     - ``model_inl`` and ``model_dnl`` at every corner (0.25, 0.20 and 0.33 LSB, and 0.04, 0.04 and 0.03 LSB at tt, ss_cold and ff_hot in the clean-clone run of ``.ci/run`` on fe3ba53). ``model_inl_stretch`` is now met at every corner.
    * - R23
      - Nothing judged the model's normal-mode gain. Doubling the normal-mode current in the tt tables gave 511 codes at 1.2 V against 1034 on transistors, and every model row passed.
      - serious (the model could be wrong where it is used)

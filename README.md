@@ -19,7 +19,7 @@ A conversion is two half-conversions. In the first the ramp drives the comparato
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) in the clean-clone run of `.ci/run` on commit CIREF, at the corners named in each column. The verdict of that run was SIGNOFF PASS. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
+Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (configuration ramp_adc, kind models) in the clean-clone run of `.ci/run` on commit fe3ba53, at the corners named in each column. The verdict of that run was SIGNOFF PASS. Wherever a bench holds the comparator or the swap network, as the block under test or as a load, they are simulated from their extracted layouts (Magic, capacitance only). Every other block is simulated from its schematic with estimated wire loads. The Source column says which is which for each row.
 
 | Row | Limit | Source | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from one run of `signoff run signoff/ramp_adc.toml` (co
 | ctrl_setup_slack, ctrl_hold_slack, slow and fast Liberty corners, 5% derate | at least 0 ns | stock ORFS flow, routed | 4.71 ns, 0.12 ns | | |
 | ctrl_route, detailed-route violations | 0 | stock ORFS flow | 0 | | |
 
-The power figure is the sum of three parts. VDDA gives 0.334 mW and the VDDD interface (level-shifter inputs and the comparator output) 7 nW, both averaged over one whole conversion at 0.6 V with the controller in d_cosim. The controller core gives 0.067 mW: the synthesised adc_ctrl (375 cells of sg13g2_stdcell, 84 flops, the Liberty's wire loads) on the kit's transistor netlists, run for the 41 preparation clocks of a half and its first 16 counting clocks. Its mean power in preparation (0.0633 mW) and in counting (0.0668 mW) is weighted by the clocks that the conversion spent in each, 92.9% of them counting. The core runs in four segments side by side; each after the first starts from the flop states of a gate-level run of the same netlist and must end in that run's states (design notes, section Controller core on transistors). VDDA rose from 0.306 mW because the comparator is now biased from a copy of the reference current.
+The power figure is the sum of three parts. VDDA gives 0.334 mW and the VDDD interface (level-shifter inputs and the comparator output) 7 nW, both averaged over one whole conversion at 0.6 V with the controller in d_cosim. The controller core gives 0.066 mW: the synthesised adc_ctrl (396 cells of sg13g2_stdcell, 84 flops, the Liberty's wire loads) on the kit's transistor netlists, run for the last 14 of the 41 preparation clocks of a half, which hold its reset, pedestal and release steps, and its first 12 counting clocks. Its mean power in preparation (0.0640 mW) and in counting (0.0665 mW) is weighted by the clocks that the conversion spent in each, 92.9% of them counting. The two stretches run side by side; each starts from the flop states of a gate-level run of the same netlist and must end in that run's states (design notes, section Controller core on transistors). The first 27 preparation clocks, which only step a counter, are no longer run, and with four stretches over all 41 the core gave 0.0664 mW in the clean-clone run of b50083d.
 
 test_code_0v5 is at the top of its limits. It was 55 before the comparator was redrawn, and the redrawn comparator's lag moved the 0.5 V test-mode conversion by one count. Its centre, 53, would need a slope about 4.6% lower at the default trim code, or a larger test-mode zero constant, which would clip a 0 V test-mode conversion at ff_hot.
 
@@ -63,9 +63,9 @@ The project adds rows of its own, from the design review. At each corner the `mo
 | comparator_delay, mean lag of both swap states behind the static trip at the trimmed slope | 50 ns | extracted comparator and swap network | 27.4 ns (26.4 / 28.4) | 43.5 ns (38.4 / 48.7) | 26.0 ns (24.6 / 27.4) |
 | comparator_delay_margin, the same with 10% margin | 45 ns (stretch) | extracted comparator and swap network | met | met | met |
 | comparator_delay_spread, mean + 3 sigma of 30 samples at 22.7 V/ms | 50 ns | extracted comparator and swap network | 25.9 to 29.7 ns | | |
-| comparator_delay_real_path, mean lag of both states with the real ramp source at code 24 | 50 ns | extracted comparator and swap network, schematic ramp path | RPT | RPS | RPF |
-| residual_offset_real_path, mean trip of both states less VIN on the real path, lag included | +/- 1.5 mV | extracted comparator and swap network, schematic ramp path | RRT | RRS | RRF |
-| source_impedance_shift, mean trip of both halves through 300 kOhm less through 1 kOhm, 0.3 V | +/- 0.5 clock | whole converter, drawn cells extracted | SIT | | |
+| comparator_delay_real_path, mean lag of both states with the real ramp source at code 24 | 50 ns | extracted comparator and swap network, schematic ramp path | 27.4 to 27.7 ns | 47.4 to 47.7 ns | 25.4 to 25.8 ns |
+| residual_offset_real_path, mean trip of both states less VIN on the real path, lag included | +/- 1.5 mV | extracted comparator and swap network, schematic ramp path | 0.64 mV | 0.90 mV | 0.73 to 0.75 mV |
+| source_impedance_shift, mean trip of both halves through 300 kOhm less through 1 kOhm, 0.3 V | +/- 0.5 clock | whole converter, drawn cells extracted | 0.35 (code +1) | | |
 | gain_drift_cold, normal-mode slope at -20 C against 27 C | +/- 0.3% | analog top, drawn cells extracted | -0.206% | | |
 | gain_drift_hot, normal-mode slope at 110 C against 27 C | +/- 0.3% | analog top, drawn cells extracted | -0.226% | | |
 | test_unit_ratio, I_test / (8 I_normal) - 1, mean +/- 3 sigma of 30 samples | +/- 1% | schematic ramp path | -0.96 to 0.97% | | |
@@ -115,7 +115,7 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 | `make plots` | the layout pictures and the datasheet curves under `doc/`, the curves from the last `signoff run` of ramp_adc |
 | `python3 -m tester RECORD OUTPUT` | the production tester's screen and calibration of one part (`tester/README.rst`) |
 
-`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1838 s of wall time and 168 CPU-minutes (user and system) on commit c8f306c, and 1451 s and 141 CPU-minutes on commit 0eb76e7, with the same figures; the difference is the machine's load. Both runs ended with SIGNOFF PASS for all three configurations. The trim search's conversions were then split into side-by-side runs, because its chain at ss_cold set the length of the whole run. On commit fcca504 the run took 1496 s and 144 CPU-minutes, ended with SIGNOFF PASS for all three configurations and printed the same figures as on c8f306c.
+`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1714 s of wall time and 191 CPU-minutes (user and system) on commit fe3ba53, and ended with SIGNOFF PASS for all three configurations. That is within the aim of 30 minutes but over the team's budget of 150 CPU-minutes. The run on b50083d, with two helper simulations beside it, took 2120 s and 217 CPU-minutes. The `model` bench takes more than half of the time: at each corner it runs eight conversions of the whole converter on transistors, the trim search's and the five normal-mode inputs that hold the model to the transistors, and a normal-mode conversion costs about 2.7 s of CPU for each microsecond simulated. Before these conversions were added the runs took 141 to 168 CPU-minutes (commits 0eb76e7 to b5333c3), depending on the machine's load. What was tried to make the conversions cheaper, and why it was not kept, is in the design notes (section Linearity, noise and calibration).
 
 ## Sign-off
 
@@ -133,8 +133,8 @@ The project needs `signoff`, the group's sign-off tool, on the PATH (it is insta
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the range-crossing runs |
 | `scripts/` | the plot scripts for the documents, and the controller's synthesis script and gate-to-SPICE converter that adc_power uses |
-| `model/` | the real-number model `ramp_adc_model.sv`, its sweep testbench, and the `model` bench that characterises the blocks and runs it |
-| `tester/` | the production tester's procedure and the INL/DNL code |
+| `model/` | the real-number model `ramp_adc_model.sv`, its sweep testbench, the `model` bench that trims the part on transistors, characterises the blocks, runs the model and holds it to the transistors, and `ramp_noise.py`, which integrates the ramp's current noise |
+| `tester/` | the production tester's procedure, its record format, the trim choice and the INL/DNL code |
 | `flow/` | the controller through the stock OpenROAD flow (`ctrl_flow`) |
 | `tests/` | pytest cases and their inputs in `tests/cases/`, the controller's Icarus testbench and reset test, and planted faults |
 | `doc/` | datasheet, design review table and design notes |
