@@ -50,6 +50,18 @@ def conversions(run_dir, init, includes, code, points):
             for tag, (volts, mode, stop) in points.items()}
 
 
+def print_trim(counts_default, code, predicted, zero, full):
+    """Figures of the trim and of the trimmed part's 0 V and 1.2 V conversions."""
+    print(f"counts_default = {counts_default:.5g}")
+    print(f"trim_code = {code}")
+    print(f"counts_predicted = {predicted:.5g}")
+    print(f"fs_counts = {(full.total - zero.total) / 2:g}")
+    print(f"code_0v0 = {zero.code}")
+    print(f"clip_low_0v0 = {zero.clip_low}")
+    print(f"code_1v2 = {full.code}")
+    print(f"clip_high_1v2 = {full.clip_high}")
+
+
 def main():
     run_dir = Path(required("SIGNOFF_DIR"))
     kit = Path(required("PDK_ROOT")) / KIT
@@ -73,14 +85,7 @@ def main():
     if fs_counts <= 0:
         raise BenchError(f"the trimmed part gives {fs_counts} counts from 0 to 1.2 V")
 
-    print(f"counts_default = {counts_default:.5g}")
-    print(f"trim_code = {code}")
-    print(f"counts_predicted = {predicted:.5g}")
-    print(f"fs_counts = {fs_counts:g}")
-    print(f"code_0v0 = {zero.code}")
-    print(f"clip_low_0v0 = {zero.clip_low}")
-    print(f"code_1v2 = {full.code}")
-    print(f"clip_high_1v2 = {full.clip_high}")
+    print_trim(counts_default, code, predicted, zero, full)
     return 0
 
 

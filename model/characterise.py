@@ -420,14 +420,7 @@ def trimmed(folder):
         sigmas = {level: probit_sigma(job.result(), transitions[level][0]) for level, job in noisy.items()}
 
     # Transistors and model side by side
-    print(f"counts_default = {counts_default:.5g}")
-    print(f"trim_code = {code}")
-    print(f"counts_predicted = {predicted:.5g}")
-    print(f"fs_counts = {fs_counts:g}")
-    print(f"code_0v0 = {zero.code}")
-    print(f"clip_low_0v0 = {zero.clip_low}")
-    print(f"code_1v2 = {full.code}")
-    print(f"clip_high_1v2 = {full.clip_high}")
+    trim_search.print_trim(counts_default, code, predicted, zero, full)
     print(f"slope_vms = {slope * 1e-3:.5g}")
     print(f"lag_a_ns = {lag_a:.4g}")
     print(f"lag_b_ns = {lag_b:.4g}")
