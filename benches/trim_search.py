@@ -27,9 +27,10 @@ PREPARE_CLOCKS = 41
 FIELDS = ["count_a", "count_b", "code", "clip_low", "clip_high"]
 
 # Input, mode and end of each run whose length does not follow the trim. 12 us
-# holds a 0.2 V test-mode or 0 V normal-mode conversion of any part that the trim
-# can reach, and 26 us a clipped test-mode conversion.
-MEASURE = {"measure_0v2": (0.2, "test", "12u"), "measure_0v8": (0.8, "test", "26u")}
+# holds a 0.2 V test-mode or 0 V normal-mode conversion, and 21 us a 0.8 V
+# test-mode one, of any part that the trim can reach (1346.5 counts untrimmed).
+# A conversion that has not ended by then fails its measure of done.
+MEASURE = {"measure_0v2": (0.2, "test", "12u"), "measure_0v8": (0.8, "test", "21u")}
 ZERO = (0.0, "normal", "12u")
 
 

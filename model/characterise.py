@@ -54,9 +54,8 @@ PROBIT_BAND = (0.02, 0.98)
 
 NORMAL_POINTS = (0.0, 0.3, 0.6, 0.9, 1.2)
 TEST_POINTS = (0.2, 0.5, 0.8)
-# End of a test-mode run at the default code: 0.2 and 0.8 V as the trim search
-# ends them, and 0.5 V when a part with the most counts has finished
-TEST_STOPS = {0.2: "12u", 0.5: "18u", 0.8: "26u"}
+# End of a test-mode run at the default code, as the trim search ends them
+TEST_STOPS = {0.2: "12u", 0.5: "17u", 0.8: "21u"}
 
 # Three ngspice runs at once; signoff runs other benches beside this one
 WORKERS = 3
@@ -367,14 +366,22 @@ def trimmed(folder):
         code = trim.choose_code(counts_default)
         predicted = trim.predicted_counts(counts_default, code)
 
-        # The trimmed part, longest conversions first
-        trimmed_jobs = block_tables(blocks, pool, code, "trimmed")
-        normals = {volts: pool.submit(blocks.convert, volts, "normal", code, stop_time(volts, predicted))
-                   for volts in sorted(NORMAL_POINTS, reverse=True)}
-        _, slopes_trimmed = ramp_start(trimmed_jobs[1].result()[1], trimmed_jobs[1].result()[0])
+        # The trimmed part. The two longest conversions start at once and the lag
+        # table as soon as the slopes are known, so that the rest has finished
+        # when the 1.2 V conversion does.
+        def convert(volts):
+            return pool.submit(blocks.convert, volts, "normal", code, stop_time(volts, predicted))
+
+        start_job = pool.submit(blocks.run, "ramp_start_trimmed", "model/decks/ramp_start.sp", {"trim_code": code})
+        normals = {volts: convert(volts) for volts in (1.2, 0.9)}
+        _, slopes_trimmed = ramp_start(start_job.result()[1], start_job.result()[0])
         _, slopes_default = ramp_start(default_jobs[1].result()[1], default_jobs[1].result()[0])
         lag_job = pool.submit(blocks.run, "lag_table", "model/decks/lag_table.sp",
                               {"slope_normal": f"{slopes_trimmed[0]:.6g}", "slope_test": f"{slopes_default[1]:.6g}"})
+        normals[0.0] = convert(0.0)
+        table_job = pool.submit(blocks.run, "ramp_table_trimmed", "model/decks/ramp_table.sp", {"trim_code": code})
+        normals.update({volts: convert(volts) for volts in (0.6, 0.3)})
+        trimmed_jobs = (table_job, start_job)
 
         converted = {volts: job.result() for volts, job in normals.items()}
         zero, full = converted[0.0], converted[1.2]
