@@ -312,4 +312,4 @@ A clock inside the co-simulated controller
    Every corner of the analog clock pulse is a breakpoint at which ngspice cuts its time step to a tenth, so a normal-mode conversion takes about 36 time points a clock. With the clock made inside the Verilog of the d_cosim wrapper instead, a 1.2 V normal-mode conversion at tt took 51 s against 310 s with the same counts. The run printed "time reversal in Icarus Shim VPI" errors, because ngspice rejected a step that had already passed a clock event that Icarus had run, and a clock from XSPICE's d_osc did the same. A clock-to-output delay in d_cosim also stopped runs on a time step too small. Neither was adopted, and the clock stays an analog pulse source.
 
 Sign-off run time with the transistor anchor
-   The ``model`` bench now trims the part and converts three test-mode and five normal-mode inputs on transistors at each corner, and the ``trim`` bench runs only at the two crossings. A normal-mode conversion costs about 2.7 s of CPU a simulated microsecond, and the five normal-mode inputs add up to about 300 us at each corner. In ``signoff sim`` at tt on a quiet machine the bench took 23.5 CPU-minutes, 60% of it in the normal-mode conversions and 19% in the model's own runs. The first clean-clone run with it, on b50083d with two helper simulations beside it, took 2120 s and 217 CPU-minutes. Three cuts followed. ``adc_power`` runs the controller core over the last 14 preparation clocks and the first 12 counting clocks instead of all 41 and 16 (the core's power moved from 0.0664 to 0.0663 mW), the ``trim`` bench no longer reads a lag that no row uses, and the model bench runs three ngspice processes at once instead of four. The run on fe3ba53 took 1714 s and 191 CPU-minutes, inside 30 minutes but over the budget of 150 CPU-minutes. The clock inside the co-simulated controller (above) would have cut the conversions to about a sixth, and it stays the way to bring the run back under its budget once ngspice's Icarus bridge can follow a rejected time step.
+   The ``model`` bench now trims the part and converts three test-mode and five normal-mode inputs on transistors at each corner, and the ``trim`` bench runs only at the two crossings. A normal-mode conversion costs about 2.7 s of CPU a simulated microsecond, and the five normal-mode inputs add up to about 300 us at each corner. In ``signoff sim`` at tt on a quiet machine the bench took 23.5 CPU-minutes, 60% of it in the normal-mode conversions and 19% in the model's own runs. The first clean-clone run with it, on b50083d with two helper simulations beside it, took 2120 s and 217 CPU-minutes. Three cuts followed. ``adc_power`` runs the controller core over the last 14 preparation clocks and the first 12 counting clocks instead of all 41 and 16 (the core's power moved from 0.0664 to 0.0663 mW), the ``trim`` bench no longer reads a lag that no row uses, and the model bench runs three ngspice processes at once instead of four. The run on fe3ba53 took 1714 s and 191 CPU-minutes, inside 30 minutes but over the budget of 150 CPU-minutes. The same work on e62aeb0 took 1810 s and 201 CPU-minutes, over 30 minutes by the load alone. The test-mode runs then ended at 21 and 17 us instead of 26 and 18 us, still long enough for any part the trim can reach, and the model bench started its lag table as soon as the trimmed slopes were known. On e307c23 the run took 1728 s and 192 CPU-minutes with the same figures. The clock inside the co-simulated controller (above) would have cut the conversions to about a sixth, and it stays the way to bring the run back under its budget once ngspice's Icarus bridge can follow a rejected time step.

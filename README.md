@@ -115,7 +115,7 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 | `make plots` | the layout pictures and the datasheet curves under `doc/`, the curves from the last `signoff run` of ramp_adc |
 | `python3 -m tester RECORD OUTPUT` | the production tester's screen and calibration of one part (`tester/README.rst`) |
 
-`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1714 s of wall time and 191 CPU-minutes (user and system) on commit fe3ba53, and ended with SIGNOFF PASS for all three configurations. That is within the aim of 30 minutes but over the team's budget of 150 CPU-minutes. The run on b50083d, with two helper simulations beside it, took 2120 s and 217 CPU-minutes. The `model` bench takes more than half of the time: at each corner it runs eight conversions of the whole converter on transistors, the trim search's and the five normal-mode inputs that hold the model to the transistors, and a normal-mode conversion costs about 2.7 s of CPU for each microsecond simulated. Before these conversions were added the runs took 141 to 168 CPU-minutes (commits 0eb76e7 to b5333c3), depending on the machine's load. What was tried to make the conversions cheaper, and why it was not kept, is in the design notes (section Linearity, noise and calibration).
+`.ci/run` installs what the build needs and calls `make test`. From a clean clone with an empty HOME on an 8-core machine it took 1714 s of wall time and 191 CPU-minutes (user and system) on commit fe3ba53, and ended with SIGNOFF PASS for all three configurations. That is within the aim of 30 minutes but over the team's budget of 150 CPU-minutes. The run on b50083d, with two helper simulations beside it, took 2120 s and 217 CPU-minutes. The same work on e62aeb0 took 1810 s and 201 CPU-minutes, and on e307c23, whose test-mode runs end earlier, 1728 s and 192 CPU-minutes with the same figures. The `model` bench takes more than half of the time: at each corner it runs eight conversions of the whole converter on transistors, the trim search's and the five normal-mode inputs that hold the model to the transistors, and a normal-mode conversion costs about 2.7 s of CPU for each microsecond simulated. Before these conversions were added the runs took 141 to 168 CPU-minutes (commits 0eb76e7 to b5333c3), depending on the machine's load. What was tried to make the conversions cheaper, and why it was not kept, is in the design notes (section Linearity, noise and calibration).
 
 ## Sign-off
 
