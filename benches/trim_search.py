@@ -51,6 +51,11 @@ def conversions(run_dir, init, includes, code, points):
             for tag, (volts, mode, stop) in points.items()}
 
 
+def stop_time(counts):
+    """End of a normal-mode run expected to count this much in each half."""
+    return f"{(START + 2 * (PREPARE_CLOCKS + 1.04 * counts + 40) * PERIOD) * 1e6:.1f}u"
+
+
 def print_trim(counts_default, code, predicted, zero, full):
     """Figures of the trim and of the trimmed part's 0 V and 1.2 V conversions."""
     print(f"counts_default = {counts_default:.5g}")
@@ -78,9 +83,8 @@ def main():
 
     # The trimmed part, 0 V and 1.2 V in normal mode
     predicted = trim.predicted_counts(counts_default, code)
-    stop = START + 2 * (PREPARE_CLOCKS + 1.04 * predicted + 40) * PERIOD
     trimmed = conversions(run_dir, init, includes, code,
-                          {"trimmed_0v0": ZERO, "trimmed_1v2": (1.2, "normal", f"{stop * 1e6:.1f}u")})
+                          {"trimmed_0v0": ZERO, "trimmed_1v2": (1.2, "normal", stop_time(predicted))})
     zero, full = trimmed["trimmed_0v0"], trimmed["trimmed_1v2"]
     fs_counts = (full.total - zero.total) / 2
     if fs_counts <= 0:

@@ -163,8 +163,9 @@ def ramp_tables(folder):
     return current, capacitance
 
 
-def ramp_start(text, figures):
-    """Start level and slope of each mode: 0 normal, 1 test."""
+def ramp_start(result):
+    """Start level and slope of each mode (0 normal, 1 test) from a ramp_start run's result."""
+    figures, text, _ = result
     starts = {}
     for line in text.splitlines():
         words = line.split()
@@ -264,10 +265,7 @@ def probit_sigma(rows, code):
               if PROBIT_BAND[0] <= above / counted <= PROBIT_BAND[1]]
     if len(points) < 3:
         raise CharacterisationError(f"transition to code {code}: only {len(points)} inputs inside the probit band")
-    mean_v = statistics.fmean(volts for volts, _ in points)
-    mean_z = statistics.fmean(z for _, z in points)
-    slope = (sum((volts - mean_v) * (z - mean_z) for volts, z in points)
-             / sum((volts - mean_v) ** 2 for volts, _ in points))
+    slope = statistics.linear_regression(*zip(*points)).slope
     if slope <= 0:
         raise CharacterisationError(f"transition to code {code}: the share of higher codes does not rise")
     return 1 / slope
@@ -304,9 +302,8 @@ def noise_figures(noise_job, ramp_noise_job, starts, slopes, code):
 
 def write_tables(folder, name, table_jobs, lags, offsets, noise_job, ramp_noise_job, code):
     _, _, table_folder = table_jobs[0].result()
-    start_figures, start_text, _ = table_jobs[1].result()
     current, capacitance = ramp_tables(table_folder)
-    starts, slopes = ramp_start(start_text, start_figures)
+    starts, slopes = ramp_start(table_jobs[1].result())
     noise = noise_figures(noise_job, ramp_noise_job, starts, slopes, code)
     for suffix, sign in (("", 0), ("_plus", 1), ("_minus", -1)):
         lines = table_lines(current, capacitance, starts, shifted(offsets, sign), lags, noise)
@@ -320,20 +317,13 @@ def lag_rows(text):
     return offsets, lags
 
 
-def stop_time(volts, predicted):
-    """End of a normal-mode run at the trimmed code, as the trim search allows for a count."""
-    counts = predicted * volts / trim.FULL_SCALE_V + 20
-    stop = trim_search.START + 2 * (trim_search.PREPARE_CLOCKS + 1.04 * counts + 40) * trim_search.PERIOD
-    return f"{stop * 1e6:.1f}u"
-
-
 def untrimmed(folder):
     blocks = Blocks(folder)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         table_jobs = block_tables(blocks, pool, trim.DEFAULT_CODE, "default")
         noise_job = pool.submit(blocks.run, "comparator_noise", "benches/comparator_noise.sp")
         ramp_noise_job = pool.submit(blocks.run, "ramp_noise", "model/decks/ramp_noise.sp")
-        starts, slopes = ramp_start(table_jobs[1].result()[1], table_jobs[1].result()[0])
+        _, slopes = ramp_start(table_jobs[1].result())
         _, lag_text, _ = blocks.run("lag_table", "model/decks/lag_table.sp",
                                     {"slope_normal": f"{slopes[0]:.6g}", "slope_test": f"{slopes[1]:.6g}"})
         offsets, lags = lag_rows(lag_text)
@@ -370,12 +360,13 @@ def trimmed(folder):
         # table as soon as the slopes are known, so that the rest has finished
         # when the 1.2 V conversion does.
         def convert(volts):
-            return pool.submit(blocks.convert, volts, "normal", code, stop_time(volts, predicted))
+            counts = predicted * volts / trim.FULL_SCALE_V + 20
+            return pool.submit(blocks.convert, volts, "normal", code, trim_search.stop_time(counts))
 
         start_job = pool.submit(blocks.run, "ramp_start_trimmed", "model/decks/ramp_start.sp", {"trim_code": code})
         normals = {volts: convert(volts) for volts in (1.2, 0.9)}
-        _, slopes_trimmed = ramp_start(start_job.result()[1], start_job.result()[0])
-        _, slopes_default = ramp_start(default_jobs[1].result()[1], default_jobs[1].result()[0])
+        _, slopes_trimmed = ramp_start(start_job.result())
+        _, slopes_default = ramp_start(default_jobs[1].result())
         lag_job = pool.submit(blocks.run, "lag_table", "model/decks/lag_table.sp",
                               {"slope_normal": f"{slopes_trimmed[0]:.6g}", "slope_test": f"{slopes_default[1]:.6g}"})
         normals[0.0] = convert(0.0)

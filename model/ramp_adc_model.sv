@@ -37,10 +37,13 @@ module ramp_adc_model (
     // The tables are taken with VREF at 1.2 V, and the ramp current scales with it.
     localparam real VREF_TABLES = 1.2;
 
-    // Ramp current against RAMP, per mode (0 normal, 1 test)
-    real current_level [0:1][0:MAX_POINTS-1];
-    real current_value [0:1][0:MAX_POINTS-1];
-    int  current_points [0:1];
+    // Curves against RAMP: the ramp current per mode (0 normal, 1 test), then the
+    // rms of the ramp's own noise per mode
+    localparam int CURRENT = 0;
+    localparam int RAMP_NOISE = 2;
+    real curve_level [0:3][0:MAX_POINTS-1];
+    real curve_value [0:3][0:MAX_POINTS-1];
+    int  curve_points [0:3];
 
     // RAMP capacitance against RAMP, per mode, swap state and VIN row
     real row_vin [0:MAX_ROWS-1];
@@ -63,11 +66,8 @@ module ramp_adc_model (
     real lag_value [0:1][0:MAX_LEVELS-1][0:MAX_LEVELS-1];
     real noise_rms;
 
-    // Reset kT/C and the ramp's own noise against RAMP, per mode
+    // Reset kT/C
     real reset_rms;
-    real ramp_noise_level [0:1][0:MAX_POINTS-1];
-    real ramp_noise_value [0:1][0:MAX_POINTS-1];
-    int  ramp_noise_points [0:1];
     bit  noiseless;
 
     // Ramp level at release, per mode
@@ -93,35 +93,29 @@ module ramp_adc_model (
         return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
     endfunction
 
-    function automatic real ramp_current(input int m, input real level);
+    function automatic real curve(input int t, input real level);
         int low, high, middle;
         low = 0;
-        high = current_points[m] - 1;
-        if (level <= current_level[m][low]) return current_value[m][low];
-        if (level >= current_level[m][high]) return current_value[m][high];
+        high = curve_points[t] - 1;
+        if (level <= curve_level[t][low]) return curve_value[t][low];
+        if (level >= curve_level[t][high]) return curve_value[t][high];
         while (high - low > 1) begin
             middle = (low + high) / 2;
-            if (current_level[m][middle] <= level) low = middle;
+            if (curve_level[t][middle] <= level) low = middle;
             else high = middle;
         end
-        return blend(level, current_level[m][low], current_level[m][high],
-                     current_value[m][low], current_value[m][high]);
+        return blend(level, curve_level[t][low], curve_level[t][high],
+                     curve_value[t][low], curve_value[t][high]);
     endfunction
 
+    function automatic real ramp_current(input int m, input real level);
+        return curve(CURRENT + m, level);
+    endfunction
+
+    // Tables without the ramp's noise leave it out
     function automatic real ramp_noise(input int m, input real level);
-        int low, high, middle;
-        if (ramp_noise_points[m] == 0) return 0.0;
-        low = 0;
-        high = ramp_noise_points[m] - 1;
-        if (level <= ramp_noise_level[m][low]) return ramp_noise_value[m][low];
-        if (level >= ramp_noise_level[m][high]) return ramp_noise_value[m][high];
-        while (high - low > 1) begin
-            middle = (low + high) / 2;
-            if (ramp_noise_level[m][middle] <= level) low = middle;
-            else high = middle;
-        end
-        return blend(level, ramp_noise_level[m][low], ramp_noise_level[m][high],
-                     ramp_noise_value[m][low], ramp_noise_value[m][high]);
+        if (curve_points[RAMP_NOISE + m] == 0) return 0.0;
+        return curve(RAMP_NOISE + m, level);
     endfunction
 
     // Each row ends at its trip, and its last value is held above it.
@@ -221,6 +215,12 @@ module ramp_adc_model (
         return rows - 1;
     endfunction
 
+    function automatic void add_point(input int t, input real level, input real value);
+        curve_level[t][curve_points[t]] = level;
+        curve_value[t][curve_points[t]] = value;
+        curve_points[t]++;
+    endfunction
+
     task automatic read_tables(input string path);
         int    file, found, m, s, row, k;
         string key, mode_name, line;
@@ -236,9 +236,9 @@ module ramp_adc_model (
         start_level[0] = 1.0e9;
         start_level[1] = 1.0e9;
         for (m = 0; m < 2; m++) begin
-            current_points[m] = 0;
+            curve_points[CURRENT + m] = 0;
+            curve_points[RAMP_NOISE + m] = 0;
             offset_points[m] = 0;
-            ramp_noise_points[m] = 0;
             for (s = 0; s < 2; s++)
                 for (row = 0; row < MAX_ROWS; row++) capacitance_points[m][s][row] = 0;
         end
@@ -251,9 +251,7 @@ module ramp_adc_model (
             end else if (key == "current") begin
                 found = $fscanf(file, "%s %f %f", mode_name, a, b);
                 m = mode_name == "test";
-                current_level[m][current_points[m]] = a;
-                current_value[m][current_points[m]] = b;
-                current_points[m]++;
+                add_point(CURRENT + m, a, b);
             end else if (key == "capacitance") begin
                 found = $fscanf(file, "%s %f %f %f %f", mode_name, a, b, c, d);
                 m = mode_name == "test";
@@ -293,9 +291,7 @@ module ramp_adc_model (
             end else if (key == "ramp_noise") begin
                 found = $fscanf(file, "%s %f %f", mode_name, a, b);
                 m = mode_name == "test";
-                ramp_noise_level[m][ramp_noise_points[m]] = a;
-                ramp_noise_value[m][ramp_noise_points[m]] = b;
-                ramp_noise_points[m]++;
+                add_point(RAMP_NOISE + m, a, b);
             end else if (key == "start") begin
                 found = $fscanf(file, "%s %f", mode_name, a);
                 start_level[mode_name == "test"] = a;
@@ -306,7 +302,7 @@ module ramp_adc_model (
         end
         $fclose(file);
 
-        if (current_points[0] < 2 || current_points[1] < 2 || rows < 1 || offset_points[0] < 1
+        if (curve_points[CURRENT] < 2 || curve_points[CURRENT + 1] < 2 || rows < 1 || offset_points[0] < 1
             || offset_points[1] < 1 || lag_vins < 1 || lag_slopes < 1 || noise_rms < 0.0
             || start_level[0] > 1.0e8 || start_level[1] > 1.0e8)
             $fatal(1, "ramp_adc_model: %s lacks a table", path);
